@@ -1,0 +1,167 @@
+ota loop: loop gain of the core held in phi1 and in phi2, probes at the pin pairs
+.include $ROOT/cells/sieve_core.spice
+.include $ROOT/cells/sieve_chopper.spice
+.include $ROOT/cells/sieve_dac.spice
+.include $ROOT/cells/sieve_ota.spice
+.include $ROOT/cells/sieve_bias.spice
+.include $ROOT/cells/sieve_comparator.spice
+
+* Summing nodes and the CMFB sense node see only capacitors, so each gets a bench-only DC path
+* that is open at every analysis frequency: 1e9 H from each output to its summing node, and a
+* source that holds CMS where the refresh capacitors leave it in steady state.
+* Loop gain is taken by double injection. Voltage injection alone reads the phi1 margin about
+* 10 degrees high, because the summing node is driven through Cf and is not a low impedance.
+.subckt held_core VDDA P1 P1B P1D P1DB P2 P2B P2D P2DB DP2 DP2B DBP2 DBP2B
++ vdiff=0 idiff=0 vcommon=0 icommon=0
+xbias VDDA 0 IBIAS VBN VCN VBP VCP VBCM sieve_bias
+ibias BIASRAIL IBIAS 5u
+vbiasrail BIASRAIL 0 {vdd}
+rbias IBIAS 0 10meg
+xcore VDDA 0 INP INN VCM VREFP VREFN VBN VCN VBP VCP VBCM
++ P1 P1B P1D P1DB P2 P2B P2D P2DB VDDA 0 DP2 DP2B DBP2 DBP2B OUTP OUTN SP SN GP GN CMS CMG sieve_core
+xcomparator VDDA 0 OUTP OUTN 0 DOUT DBOUT sieve_comparator
+cdout DOUT 0 20f
+cdbout DBOUT 0 20f
+rinp VCM INP 1k
+rinn VCM INN 1k
+
+* references of each copy its own, so no copy's probe reaches another
+vcm VCMSOURCE 0 0.85
+rcm VCMSOURCE VCM 50
+ccm VCM 0 100p
+vrefp REFPSOURCE 0 1.25
+rrefp REFPSOURCE VREFP 50
+crefp VREFP 0 100p
+vrefn REFNSOURCE 0 0.45
+rrefn REFNSOURCE VREFN 50
+crefn VREFN 0 100p
+
+* probes
+vdp GP SP dc 0 ac {vdiff/2}
+vdn GN SN dc 0 ac {vdiff/2} 180
+idp 0 GP dc 0 ac {idiff/2}
+idn 0 GN dc 0 ac {idiff/2} 180
+vcp CMG CMS dc 0 ac {vcommon}
+icp 0 CMG dc 0 ac {icommon}
+
+* steady-state paths
+lholdp OUTP SN 1e9
+lholdn OUTN SP 1e9
+bhold CMSHOLD 0 v = v(VBCM) + 0.5*(v(OUTP) + v(OUTN)) - v(VCM)
+lholdc CMSHOLD CMS 1e9
+.ends held_core
+
+vdda vdda 0 {vdd}
+vhigh high 0 {vdd}
+
+* phi1 held: references off, chopper straight
+.subckt phi1_core VDDA HIGH vdiff=0 idiff=0 vcommon=0 icommon=0
+xheld VDDA HIGH 0 HIGH 0 0 HIGH 0 HIGH 0 HIGH 0 HIGH held_core
++ vdiff={vdiff} idiff={idiff} vcommon={vcommon} icommon={icommon}
+.ends phi1_core
+
+* phi2 held with D high: VREFP on the SN side, VREFN on the SP side
+.subckt phi2_core VDDA HIGH vdiff=0 idiff=0 vcommon=0 icommon=0
+xheld VDDA 0 HIGH 0 HIGH HIGH 0 HIGH 0 HIGH 0 0 HIGH held_core
++ vdiff={vdiff} idiff={idiff} vcommon={vcommon} icommon={icommon}
+.ends phi2_core
+
+x1vd vdda high phi1_core vdiff=1
+x1id vdda high phi1_core idiff=1
+x1vc vdda high phi1_core vcommon=1
+x1ic vdda high phi1_core icommon=1
+x2vd vdda high phi2_core vdiff=1
+x2id vdda high phi2_core idiff=1
+x2vc vdda high phi2_core vcommon=1
+x2ic vdda high phi2_core icommon=1
+
+.control
+set num_threads=1
+
+* operating point: output common mode and saturation of every amplifier device
+op
+set devices = ( xm1.msky130_fd_pr__nfet_01v8_lvt xm2.msky130_fd_pr__nfet_01v8_lvt xm3a.msky130_fd_pr__nfet_01v8 xm3b.msky130_fd_pr__nfet_01v8 xm3c.msky130_fd_pr__nfet_01v8 xm4a.msky130_fd_pr__pfet_01v8 xm4b.msky130_fd_pr__pfet_01v8 xm4c.msky130_fd_pr__pfet_01v8 xm4d.msky130_fd_pr__pfet_01v8 xm4e.msky130_fd_pr__pfet_01v8 xm4f.msky130_fd_pr__pfet_01v8 xm4g.msky130_fd_pr__pfet_01v8 xm5a.msky130_fd_pr__pfet_01v8 xm5b.msky130_fd_pr__pfet_01v8 xm5c.msky130_fd_pr__pfet_01v8 xm5d.msky130_fd_pr__pfet_01v8 xm5e.msky130_fd_pr__pfet_01v8 xm5f.msky130_fd_pr__pfet_01v8 xm5g.msky130_fd_pr__pfet_01v8 xm6.msky130_fd_pr__pfet_01v8_lvt xm7.msky130_fd_pr__pfet_01v8_lvt xm8.msky130_fd_pr__nfet_01v8 xm9.msky130_fd_pr__nfet_01v8 xm10.msky130_fd_pr__nfet_01v8 xm11.msky130_fd_pr__nfet_01v8 xm12.msky130_fd_pr__nfet_01v8 xm13.msky130_fd_pr__nfet_01v8 )
+let ocm_worst = 0
+let sat_fail = 0
+let sat_margin = 1
+foreach phase 1 2
+  let ocm = 1e3*abs(0.5*(v(x{$phase}vd.xheld.outp) + v(x{$phase}vd.xheld.outn)) - v(x{$phase}vd.xheld.vcm))
+  if ocm gt ocm_worst
+    let ocm_worst = ocm
+  end
+  foreach device $devices
+    let headroom = @m.x{$phase}vd.xheld.xcore.xota.{$device}[vds] - @m.x{$phase}vd.xheld.xcore.xota.{$device}[vdsat]
+    if headroom lt 0
+      let sat_fail = sat_fail + 1
+      echo "out of saturation in phi$phase: $device"
+    end
+    if headroom lt sat_margin
+      let sat_margin = headroom
+    end
+  end
+end
+let sat_margin_mv = 1e3*sat_margin
+echo "ocm_error_mv = $&ocm_worst"
+echo "sat_fail = $&sat_fail"
+echo "sat_margin_mv = $&sat_margin_mv"
+
+ac dec 40 100 10g
+let gain_worst = 1e9
+let pm_diff_worst = 1e9
+let pm_cm_worst = 1e9
+let fc_worst = 1e18
+foreach phase 1 2
+  let gate = v(x{$phase}vd.xheld.gp) - v(x{$phase}vd.xheld.gn)
+  let amp = (v(x{$phase}vd.xheld.outp) - v(x{$phase}vd.xheld.outn))/gate
+  let tv = -(v(x{$phase}vd.xheld.sp) - v(x{$phase}vd.xheld.sn))/gate
+  let ix = i(v.x{$phase}id.xheld.vdp) - i(v.x{$phase}id.xheld.vdn)
+  let ti = ix/(1 - ix)
+  let loop_diff = (tv*ti - 1)/(tv + ti + 2)
+  let tvc = -v(x{$phase}vc.xheld.cms)/v(x{$phase}vc.xheld.cmg)
+  let ixc = i(v.x{$phase}ic.xheld.vcp)
+  let tic = ixc/(1 - ixc)
+  let loop_common = (tvc*tic - 1)/(tvc + tic + 2)
+
+  let amp_db = db(amp)
+  let diff_db = db(loop_diff)
+  let diff_deg = 180/pi*cph(loop_diff)
+  let common_db = db(loop_common)
+  let common_deg = 180/pi*cph(loop_common)
+  let gain_low = amp_db[0]
+  let fc = -1
+  let phase_at = -1000
+  let fc_common = -1
+  let phase_common_at = -1000
+  meas ac fc when diff_db=0 fall=1
+  meas ac phase_at find diff_deg at=$&fc
+  meas ac fc_common when common_db=0 fall=1
+  meas ac phase_common_at find common_deg at=$&fc_common
+  let pm_diff = 180 + phase_at
+  let pm_common = 180 + phase_common_at
+  let fc_mhz = fc/1e6
+  let fc_common_mhz = fc_common/1e6
+  echo "dc_gain_db_phi$phase = $&gain_low"
+  echo "pm_diff_deg_phi$phase = $&pm_diff"
+  echo "pm_cm_deg_phi$phase = $&pm_common"
+  echo "crossover_mhz_phi$phase = $&fc_mhz"
+  echo "cm_crossover_mhz_phi$phase = $&fc_common_mhz"
+  if gain_low lt gain_worst
+    let gain_worst = gain_low
+  end
+  if pm_diff lt pm_diff_worst
+    let pm_diff_worst = pm_diff
+  end
+  if pm_common lt pm_cm_worst
+    let pm_cm_worst = pm_common
+  end
+  if fc lt fc_worst
+    let fc_worst = fc
+  end
+end
+let crossover = fc_worst/1e6
+echo "dc_gain_db = $&gain_worst"
+echo "pm_diff_deg = $&pm_diff_worst"
+echo "pm_cm_deg = $&pm_cm_worst"
+echo "crossover_mhz = $&crossover"
+.endc
+.end

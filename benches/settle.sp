@@ -1,0 +1,71 @@
+settle: full-scale integrator steps, core with clock generator, settling to 0.1 percent
+.include $ROOT/benches/include/core_bench.spice
+
+* D alternates from the first cycle, changing in mid phi1
+vdforce dforce 0 pulse(0 {vdd} {tclk/4} 1n 1n {tclk-1n} {2*tclk})
+vdbforce dbforce 0 pulse({vdd} 0 {tclk/4} 1n 1n {tclk-1n} {2*tclk})
+vchop chop_source 0 {vdd}
+rchop chop_source chop 1k
+
+* differential input of 0.6 Vref against the DAC from cycle 5 on, changing in mid phi2,
+* so the output steps between -0.27 V and +0.24 V
+vinp inp_source 0 pwl(0 {vcm_level} {4.75*tclk} {vcm_level} {4.75*tclk+1n} {vcm_level+0.24}
++ {5.75*tclk} {vcm_level+0.24} {5.75*tclk+1n} {vcm_level-0.24} {6.75*tclk} {vcm_level-0.24}
++ {6.75*tclk+1n} {vcm_level+0.24} {7.75*tclk} {vcm_level+0.24} {7.75*tclk+1n} {vcm_level-0.24})
+rinp inp_source inp 1k
+vinn inn_source 0 pwl(0 {vcm_level} {4.75*tclk} {vcm_level} {4.75*tclk+1n} {vcm_level-0.24}
++ {5.75*tclk} {vcm_level-0.24} {5.75*tclk+1n} {vcm_level+0.24} {6.75*tclk} {vcm_level+0.24}
++ {6.75*tclk+1n} {vcm_level-0.24} {7.75*tclk} {vcm_level-0.24} {7.75*tclk+1n} {vcm_level+0.24})
+rinn inn_source inn 1k
+
+.control
+set num_threads=1
+save outp outn p2 vdda
+let tclk = 1/1.152e6
+
+* the rising step of cycle 7 and the falling step of cycle 8, at reltol 1e-5 and at half of it
+let pass = 0
+while pass lt 2
+  if pass eq 0
+    option reltol=1e-5
+  else
+    option reltol=5e-6
+  end
+  tran 0.2n 7.84u 0 1n
+  let vhalf = v(vdda)[0]/2
+  let vdiff = v(outp) - v(outn)
+  let worst = 0
+  foreach cycle 7 8
+    let phase_start = ($cycle + 0.5)*tclk
+    let phase_end = ($cycle + 1)*tclk - 2e-9
+    let tp2 = -1
+    let vfinal = -100
+    let vbegin = -100
+    let tlast = -1
+    meas tran tp2 when v(p2)=$&vhalf rise=1 from=$&phase_start
+    meas tran vfinal find vdiff at=$&phase_end
+    meas tran vbegin find vdiff at=$&tp2
+    let band = 1e-3*abs(vfinal - vbegin)
+    let outside = abs(vdiff - vfinal) - band
+    meas tran tlast when outside=0 cross=last from=$&tp2 to=$&phase_end
+    let took = (tlast - tp2)*1e9
+    if tlast lt 0
+      let took = 1000
+    end
+    if took gt worst
+      let worst = took
+    end
+  end
+  if pass eq 0
+    set settle_coarse = "$&worst"
+  else
+    set settle_fine = "$&worst"
+  end
+  let pass = pass + 1
+end
+echo "settle_ns = $settle_coarse"
+echo "settle_ns_half_reltol = $settle_fine"
+let change = 100*abs($settle_coarse - $settle_fine)/$settle_fine
+echo "settle_reltol_change_pct = $&change"
+.endc
+.end

@@ -1,0 +1,57 @@
+* Ron at ss_cold from sizing/tables.py, gate fully on: nfet_01v8_lvt 0.15 80 kohm um and
+* pfet_01v8_lvt 0.35 36 kohm um at 0.85 V, so a 4/4 gate is 6.2 kohm there (2.8 kohm at 1.09 V,
+* 0.58 kohm at 0.61 V). Regular-Vt devices give 0.93 and 4.8 Mohm um at 0.85 V and are not used.
+
+.subckt sieve_chopper VDDA VSSA INP INN VCM CP CPB P1 P1B P1D P1DB P2 P2B P2D P2DB SP SN
+
+* crossing gates, chop high keeps INP on the SN side
+xnpx INP CP AX VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xppx INP CPB AX VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnny INN CP AY VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpny INN CPB AY VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnpy INP CPB AY VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xppy INP CP AY VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnnx INN CPB AX VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpnx INN CP AX VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* bottom-plate sampling in delayed phi1
+xnsx AX P1D BX VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpsx AX P1DB BX VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnsy AY P1D BY VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpsy AY P1DB BY VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* bottom plates to VCM in delayed phi2
+xncx BX P2D VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpcx BX P2DB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xncy BY P2D VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpcy BY P2DB VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* sampling capacitors, 3 units a side
+xcsx1 TX BX sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsx2 TX BX sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsx3 TX BX sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsy1 TY BY sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsy2 TY BY sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsy3 TY BY sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* top plates to VCM in phi1, which opens first
+xntx TX P1 VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xptx TX P1B VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnty TY P1 VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpty TY P1B VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* top plates to the summing nodes in phi2
+xnox TX P2 SN VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpox TX P2B SN VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnoy TY P2 SP VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpoy TY P2B SP VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* estimated wire loads
+cwax AX VSSA 8f
+cway AY VSSA 8f
+cwbx BX VSSA 12f
+cwby BY VSSA 12f
+cwtx TX VSSA 6f
+cwty TY VSSA 6f
+
+.ends sieve_chopper

@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan was reviewed by reading and hand calculation before any design work, and again in a
+second reading of the plan against the specification. Each finding below names the failing case,
+its severity, the fix taken and the test or run that covers it. A finding whose covering part is
+not built yet is marked open, and its row or part stands in ``signoff/pending``.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 24 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The delayed square wave is -sign(cos k w t), so I2k carries -A_k sin phi_k and the leak of
+       the third harmonic enters I21 with a plus sign. The planned I21 - I23/3 doubled the leak and
+       read A1 6.7% low with A3 at -20 dBc, both at 90 degrees.
+     - high
+     - The arithmetic forms I11 - I13/3 and I21 + I23/3, and the phase is atan2(-I2k, I1k).
+     - ``tests/test_signatures.py``: ideal-modulator bitstreams with phi1 and phi3 at +90, -90
+       and 45 degrees, unequal, A1 within 0.1% and phase within 0.5 degree, and the wrong sign
+       caught.
+   * - R2
+     - DAC reference switches driven by D alone meet the phi1 reset gate on the bottom plate,
+       roughly halving the DAC weight.
+     - high
+     - The clock generator drives the reference switches with D and delayed phi2 (DB and
+       delayed phi2).
+     - ``dac_step`` bench at every corner: reference current in phi1 (row
+       reference_current_phi1) and the step per bit against Cdac Vref/Cf within 0.1% (row
+       dac_step_weight). The planted fault ``dac_switch_on_d_alone`` removes the gating.
+   * - R3
+     - CHOP is launched on the falling edge that ends phi1 and, with short bridge delays, could
+       reach the chopper before the delayed phi1 opens.
+     - medium
+     - CHOP passes a latch in the clock generator that is transparent only in phi2.
+     - ``clockgen`` bench (rows chop_after_phi1 and clock_gap) with bridge delays of 1 ps and
+       2 ns at every corner, then the tone bench at ss_cold.
+   * - R4
+     - The capacitor-only nodes of the loop-gain bench leave the operating point to leakage.
+     - high
+     - Bench-only DC paths (very large inductors and a controlled source) that reproduce the
+       switched-capacitor steady state and are open at every analysis frequency.
+     - ``ota_loop`` prints the output common-mode error and the count of OTA devices out of
+       saturation.
+   * - R5
+     - Stability was planned in phi2 only, while phi1 has the higher feedback factor.
+     - high
+     - ``ota_loop`` holds the core in each phase and prints the worse figure.
+     - Rows ota_phase_margin and ota_cm_phase_margin at every corner, with settling still met.
+   * - R6
+     - Model and transistors split by whole bits once their states differ by a fraction of a
+       count.
+     - high
+     - The model starts each half window from the transistor run's integrator state and bit.
+     - open: the agree bench comes with the model.
+   * - R7
+     - The A3/3 correction adds the quantization error of the k = 3 signatures at M = 2.
+     - medium
+     - k = 3 is measured over at least 8M periods when it corrects k = 1.
+     - open: synthetic bitstreams at the worst alignment come with the model.
+   * - R8
+     - The long benches and faults on long rows would take CI near an hour.
+     - medium
+     - Faults on short benches, long benches timed and given minutes, only needed nodes saved.
+     - The README records the CPU time of each long bench and the wall time of CI.
+   * - R9
+     - 0.1% of the step is below what reltol 1e-3 resolves.
+     - medium
+     - The settle deck runs at reltol 1e-5.
+     - The settle deck runs again at 5e-6 (row settle_reltol, within 2%).
+   * - R10
+     - Regular-Vt switches near VCM are in their conduction gap at ss_cold.
+     - medium
+     - Low-Vt transmission gates for every switch near VCM and a low-Vt input pair.
+     - Ron at ss_cold from the tables, quoted beside the switches; tone and ota_loop at ss_cold.
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 24 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Windows that begin whenever start arrives share no tone phase, so the A3/3 correction can
+       add the leak instead of removing it, and a quadrature window that waits for its last bits
+       is shifted by some degrees.
+     - high
+     - A modulo-144 sample counter runs from reset and is never restarted by start. Every
+       in-phase and quadrature window begins at its count 0, and the quadrature window follows
+       the in-phase window without a gap because the counting pipeline carries each sample's
+       window.
+     - ``rtl/tb/tb_sieve_sequencer.sv`` (the tone phase is tied to the reset count).
+   * - C2
+     - The tone row at one tone phase passes a gain error that breaks 5% at other phases, since
+       quantization alone can take 4.1% at 45 degrees.
+     - high
+     - The tone bench also prints the amplitude error with the quantizer's residues at the
+       window boundaries removed, held to 0.9%.
+     - open: row fundamental_gain, listed in ``signoff/pending``.
+   * - C3
+     - Only the loop-gain row was planned on the extracted core, so a layout that adds
+       capacitance across Cdac passes DRC, LVS and loop gain and misses the fundamental.
+     - high
+     - Tone at every corner and settle at ss_hot run on the extracted core, with the same
+       limits.
+     - open: the core is not drawn yet.
