@@ -77,6 +77,12 @@ x2ic vdda high phi2_core icommon=1
 
 .control
 set num_threads=1
+foreach phase 1 2
+  save x{$phase}vd.xheld.gp x{$phase}vd.xheld.gn x{$phase}vd.xheld.sp x{$phase}vd.xheld.sn
+  save x{$phase}vd.xheld.outp x{$phase}vd.xheld.outn x{$phase}vd.xheld.vcm
+  save x{$phase}vc.xheld.cms x{$phase}vc.xheld.cmg
+  save v.x{$phase}id.xheld.vdp#branch v.x{$phase}id.xheld.vdn#branch v.x{$phase}ic.xheld.vcp#branch
+end
 
 * operating point: output common mode and saturation of every amplifier device
 op

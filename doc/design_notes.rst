@@ -45,3 +45,28 @@ Windows begin at count 0 of a sample counter that runs from reset, so a start th
 after reset waited 144 clocks for the next count 0, which cost every long deck a fifth of its run.
 The sequencer now launches the window at once when start is present on the edge at count 0, and
 the decks hold reset for 10 clocks while the analog settles, with start already high.
+
+Signature bus of the co-simulation
+----------------------------------
+
+The first wrapper gave d_cosim one 40-bit output port. Its Icarus bridge (``ivlng``) in ngspice 45
+drops the bits of a port wider than 32: a test port of 33 bits lost its least significant bit,
+one of 40 bits passed nothing, and a 40-bit port of copies of the clock hung the run. The tone
+deck then read no CHOP at all and signatures of zero, while the modulator ran. The wrapper now
+has a 22-bit output, in which both signatures share one bus (I until the sequencer is done, Q
+after), and the deck reads I in the middle of the quadrature window and Q at the end.
+
+Integrator step per bit
+-----------------------
+
+The step that one bit puts on the integrator is short of Cdac Vref / Cf by 0.09% (ss_cold) to
+0.26% (ff_cold) in the ``dac_step`` deck, against the 0.1% that the plan's review asks for. The
+loaded OTA gain of 64.3 to 65.3 dB leaves about (1/A)(1 + (Cs + Cdac + Cp)/Cf), 0.15% to 0.2%,
+of each charge packet on the summing node. Finite gain scales the input and the DAC packets
+alike, so the tone's gain error with the quantizer residues removed stays within 0.06% at every
+corner (``tone`` deck, row fundamental_gain), and the row fundamental is met.
+
+Attempt 1 made the low-Vt PMOS cascodes twice as long (16/2 um). The gain rose only to 66.5 dB
+at ff_cold and 68.2 dB at tt, the step error to -0.155% and -0.067%, and the phi1 margin fell to
+50.7 degrees at ff_cold, because the larger cascode lowers the folding-node pole. The change was
+taken back. The row stays open in ``signoff/pending``.

@@ -48,8 +48,9 @@ Findings on the plan
      - high
      - Bench-only DC paths (very large inductors and a controlled source) that reproduce the
        switched-capacitor steady state and are open at every analysis frequency.
-     - ``ota_loop`` prints the output common-mode error and the count of OTA devices out of
-       saturation.
+     - ``ota_loop`` rows loop_bench_common_mode (within 10 mV of VCM) and loop_bench_saturation
+       (every OTA device saturated) at every corner. The operating point is held to these limits
+       and is not yet compared with a transient's.
    * - R5
      - Stability was planned in phi2 only, while phi1 has the higher feedback factor.
      - high

@@ -26,20 +26,22 @@ Every device is a 1.8 V device of SKY130, at a supply of 1.62 V to 1.98 V and -4
 
 ## Results
 
-Each figure names the run that made it. All are from schematic simulation of the transistor-level circuit (no layout is drawn yet), with the sequencer in Icarus through d_cosim where it acts.
+All figures come from one `signoff run signoff/iron_sieve.toml` on this machine and are from schematic simulation of the transistor-level circuit, with the sequencer in Icarus through d_cosim where it acts. No layout is drawn yet, so nothing here is extracted, and no figure comes from the model.
 
-| Figure | Limit | Value | Corner | Run |
-|---|---|---|---|---|
-| Fundamental error, 0.5 Vref tone at 30 degrees, M = 2 | within 5% | RESULT_TONE | tt | `tone` bench, schematic |
-| I11, I21 with zero input, M = 2 | within 4 counts | RESULT_ZERO | tt | `zero` bench, schematic |
-| OTA DC gain in integrator feedback | at least 50 dB | 65.3 dB | tt | `ota_loop` bench, schematic |
-| Differential phase margin, worse of phi1 and phi2 | at least 60 degrees | 76.4 degrees | tt | `ota_loop` bench, schematic |
-| Common-mode phase margin, CMFB capacitors held | at least 60 degrees | 82.5 degrees | tt | `ota_loop` bench, schematic |
-| Integrator settling to 0.1% | at most 200 ns | 100.6 ns | ss_hot | `settle` bench, schematic |
-| Analog supply power | at most 0.55 mW | 0.083 mW | tt | `power` bench, schematic |
-| Output common mode within 20 mV after a 5 us supply ramp | at most 20 us | 8.7 us | tt | `startup` bench, schematic |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Fundamental error, 0.5 Vref tone at 30 degrees, M = 2 (`tone`) | within 5% | 0.30% | 0.30% | -1.10% | -1.10% |
+| The same with the boundary residues removed (`tone`) | within 0.9% | -0.004% | 0.052% | -0.003% | 0.039% |
+| I11 and I21 with zero input, M = 2 (`zero`) | within 4 counts | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| OTA DC gain in integrator feedback (`ota_loop`) | at least 50 dB | 65.3 dB | 64.3 dB | 65.2 dB | 64.3 dB |
+| Differential phase margin, worse of phi1 and phi2 (`ota_loop`) | at least 60 degrees | 76.4 | 83.0 | 72.8 | 70.6 |
+| Common-mode phase margin, CMFB capacitors held (`ota_loop`) | at least 60 degrees | 82.5 | 83.4 | 83.2 | 82.0 |
+| Integrator settling to 0.1% (`settle`) | at most 200 ns | | 100.6 ns | | |
+| Output common mode within 20 mV after a 5 us supply ramp (`startup`) | at most 20 us | 8.7 us | 8.7 us | 7.8 us | 8.7 us |
+| Analog supply power (`power`) | at most 0.55 mW | 0.083 mW | | | |
+| Integrator step per bit against Cdac Vref / Cf (`dac_step`) | within 0.1% | -0.12% | -0.11% | -0.09% | -0.26% |
 
-The figures at every corner, and the rows not met or not built yet, are printed by `signoff run` and listed in `signoff/pending`.
+The signatures of the tone were I11 = 120 and I21 = -68 at tt and ss_hot, and I11 = 120 and I21 = -64 at ss_cold and ff_cold, against 119.1 and -68.8 for an ideal modulator. The step per bit misses its limit at three corners and is listed in `signoff/pending` with the other open items. The model, its rows and the sequencer's OpenROAD flow are not built yet.
 
 ## Use
 
@@ -63,7 +65,7 @@ The project needs ngspice 45 with XSPICE and its Icarus co-simulation (`ivlng`),
 | `cells/` | one SPICE subcircuit a block, sized from the tables, and the analyzer top `sieve_analyzer` included by the benches |
 | `sizing/` | gm/ID, Ron and gate delay tables generated with ngspice, and their look-ups |
 | `rtl/` | the sequencer, its d_cosim wrapper and its Icarus testbench |
-| `benches/` | plain ngspice decks, one a bench, and the post-processing of the tone run |
+| `benches/` | plain ngspice decks, one a bench, and the post-processing of the tone run. `ota_block.sp` and `comparator_block.sp` are block decks for design work, run with `python3 sizing/rundeck.py DECK --corner C --dir FOLDER` and not by signoff |
 | `model/` | the signature arithmetic and an ideal modulator |
 | `signoff/` | the configuration, the locked limits and the open items |
 | `tests/` | Python tests and planted faults |
@@ -71,14 +73,14 @@ The project needs ngspice 45 with XSPICE and its Icarus co-simulation (`ivlng`),
 
 ## Run times
 
-CPU time of one core for the long benches, measured at tt on this machine.
+Wall time of one ngspice thread for each run, in the whole sign-off run with eight runs at a time on eight cores.
 
-| Bench | CPU time |
-|---|---|
-| tone | RESULT_TONE_TIME |
-| zero | about the same as tone |
-| power | 41 s |
-| startup | 24 s |
-| settle (two runs, reltol 1e-5 and 5e-6) | 68 s at ss_hot |
+| Bench | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| tone (590 clocks) | 637 s | 616 s | 670 s | 681 s |
+| zero (590 clocks) | 636 s | 622 s | 688 s | 688 s |
+| settle (two runs, reltol 1e-5 and 5e-6) | | 64 s | | |
+| power (40 clocks) | 43 s | | | |
+| startup (40 us) | 19 s | 17 s | 20 s | 30 s |
 
-The wall time of the whole of CI is RESULT_CI_TIME.
+The tone at tt alone took 8 min 57 s of CPU time (`sizing/rundeck.py benches/tone.sp --corner tt`). The whole `signoff run` took 12 min 10 s of wall time and 93 min of CPU time. The wall time of the whole of CI is RESULT_CI_TIME.
