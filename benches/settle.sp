@@ -32,30 +32,7 @@ while pass lt 2
     option reltol=5e-6
   end
   tran 0.2n 7.84u 0 1n
-  let vhalf = v(vdda)[0]/2
-  let vdiff = v(outp) - v(outn)
-  let worst = 0
-  foreach cycle 7 8
-    let phase_start = ($cycle + 0.5)*tclk
-    let phase_end = ($cycle + 1)*tclk - 2e-9
-    let tp2 = -1
-    let vfinal = -100
-    let vbegin = -100
-    let tlast = -1
-    meas tran tp2 when v(p2)=$&vhalf rise=1 from=$&phase_start
-    meas tran vfinal find vdiff at=$&phase_end
-    meas tran vbegin find vdiff at=$&tp2
-    let band = 1e-3*abs(vfinal - vbegin)
-    let outside = abs(vdiff - vfinal) - band
-    meas tran tlast when outside=0 cross=last from=$&tp2 to=$&phase_end
-    let took = (tlast - tp2)*1e9
-    if tlast lt 0
-      let took = 1000
-    end
-    if took gt worst
-      let worst = took
-    end
-  end
+.include $ROOT/benches/include/measure_settle.spice
   if pass eq 0
     set settle_coarse = "$&worst"
   else

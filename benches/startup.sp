@@ -40,27 +40,7 @@ set num_threads=1
 save xdut.outp xdut.outn vcm
 tran 10n 40u 0 20n uic
 let tclk = 1/1.152e6
-let ocm_error = abs(0.5*(v(xdut.outp) + v(xdut.outn)) - v(vcm))
-
-* the common mode is read at the end of every phi2 after the ramp
-let settled_at = -1
-let cycle = 6
-while cycle le 45
-  let when_read = cycle*tclk - 2e-9
-  let cm_offset = 1
-  meas tran cm_offset find ocm_error at=$&when_read
-  if cm_offset gt 0.02
-    let settled_at = -1
-  else
-    if settled_at lt 0
-      let settled_at = when_read*1e6
-    end
-  end
-  let cycle = cycle + 1
-end
-if settled_at lt 0
-  let settled_at = 40
-end
+.include $ROOT/benches/include/measure_startup.spice
 echo "settle_us = $&settled_at"
 .endc
 .end

@@ -86,6 +86,34 @@ module tb_sieve_sequencer;
         measure(3'd2, 10'd4);
         check("i12", 0.0, signature_i, 4.5);
 
+        // a k = 3 window started some periods and 24 clocks later keeps the tone's phase,
+        // so the leak correction removes the A3/3 term instead of adding it
+        amplitude[1] = 0.4;
+        phase[1] = 0.0;
+        amplitude[3] = 0.15;
+        phase[3] = 0.0;
+        offset = 0.0;
+        repeat (3 * 144 + 24) @(negedge clk);
+        measure(3'd1, 10'd2);
+        check("i11 with the third harmonic", scale * (0.4 + 0.05), signature_i, 4.5);
+        repeat (5 * 144 + 24) @(negedge clk);
+        measure(3'd3, 10'd2);
+        check("i13 started off the period", scale * 0.15, signature_i, 4.5);
+        check("i23 started off the period", 0.0, signature_q, 4.5);
+
+        // start while busy is ignored
+        harmonic = 3'd1;
+        periods = 10'd2;
+        @(negedge clk) #2 start = 1'b1;
+        @(negedge clk) #2 start = 1'b0;
+        repeat (200) @(negedge clk);
+        harmonic = 3'd4;
+        periods = 10'd4;
+        #2 start = 1'b1;
+        @(negedge clk) #2 start = 1'b0;
+        wait (done);
+        check("i11 with a start while busy", scale * (0.4 + 0.05), signature_i, 4.5);
+
         // bad settings count nothing
         measure(3'd1, 10'd2);
         harmonic = 3'd5;
