@@ -1,10 +1,5 @@
 ota loop: loop gain of the core held in phi1 and in phi2, probes at the pin pairs
-.include $ROOT/cells/sieve_core.spice
-.include $ROOT/cells/sieve_chopper.spice
-.include $ROOT/cells/sieve_dac.spice
-.include $ROOT/cells/sieve_ota.spice
-.include $ROOT/cells/sieve_bias.spice
-.include $ROOT/cells/sieve_comparator.spice
+.include $ROOT/benches/include/cells.spice
 
 * Summing nodes and the CMFB sense node see only capacitors, so each gets a bench-only DC path
 * that is open at every analysis frequency: 1e9 H from each output to its summing node, and a

@@ -1,12 +1,5 @@
 startup: 5 us supply ramp from every node at 0, output common mode back within 20 mV of VCM
-.include $ROOT/cells/sieve_analyzer.spice
-.include $ROOT/cells/sieve_core.spice
-.include $ROOT/cells/sieve_chopper.spice
-.include $ROOT/cells/sieve_dac.spice
-.include $ROOT/cells/sieve_ota.spice
-.include $ROOT/cells/sieve_bias.spice
-.include $ROOT/cells/sieve_comparator.spice
-.include $ROOT/cells/sieve_clockgen.spice
+.include $ROOT/benches/include/cells.spice
 
 .param tclk={1/1.152e6}
 .param ramp=5u

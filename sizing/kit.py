@@ -68,19 +68,3 @@ def run(deck_text, folder, name, timeout=600):
     if done.returncode != 0 or failed:
         raise RuntimeError(f"ngspice failed on {deck}, see {log}")
     return log
-
-
-def read_columns(path, names):
-    """wrdata writes (x, y) pairs per vector; keep x once and every y."""
-    rows = []
-    for line in pathlib.Path(path).read_text().splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        values = [float(field) for field in fields]
-        if len(values) != 2 * len(names):
-            raise ValueError(f"{path}: {len(values)} fields, expected {2 * len(names)}")
-        rows.append([values[0]] + values[1::2])
-    if not rows:
-        raise ValueError(f"{path}: no data")
-    return rows

@@ -1,13 +1,6 @@
 * Analyzer with its sequencer, fed as on chip. The deck sets tone_amp (differential, V),
 * tone_phase (degrees at the first sample of the window) and run_clocks.
-.include $ROOT/cells/sieve_analyzer.spice
-.include $ROOT/cells/sieve_core.spice
-.include $ROOT/cells/sieve_chopper.spice
-.include $ROOT/cells/sieve_dac.spice
-.include $ROOT/cells/sieve_ota.spice
-.include $ROOT/cells/sieve_bias.spice
-.include $ROOT/cells/sieve_comparator.spice
-.include $ROOT/cells/sieve_clockgen.spice
+.include $ROOT/benches/include/cells.spice
 
 .param tclk={1/1.152e6}
 .param vcm_level=0.85

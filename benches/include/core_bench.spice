@@ -1,12 +1,6 @@
 * Core with its clock generator, bias and comparator load, without the sequencer. The deck
 * drives INP, INN, CHOP, D and DB itself (nodes inp, inn, chop, dforce, dbforce).
-.include $ROOT/cells/sieve_core.spice
-.include $ROOT/cells/sieve_chopper.spice
-.include $ROOT/cells/sieve_dac.spice
-.include $ROOT/cells/sieve_ota.spice
-.include $ROOT/cells/sieve_bias.spice
-.include $ROOT/cells/sieve_comparator.spice
-.include $ROOT/cells/sieve_clockgen.spice
+.include $ROOT/benches/include/cells.spice
 
 .param tclk={1/1.152e6}
 .param vcm_level=0.85

@@ -1,0 +1,9 @@
+* every block of the analyzer; signoff drops the listed leaves and supplies its own copies
+.include $ROOT/cells/sieve_analyzer.spice
+.include $ROOT/cells/sieve_core.spice
+.include $ROOT/cells/sieve_chopper.spice
+.include $ROOT/cells/sieve_dac.spice
+.include $ROOT/cells/sieve_ota.spice
+.include $ROOT/cells/sieve_bias.spice
+.include $ROOT/cells/sieve_comparator.spice
+.include $ROOT/cells/sieve_clockgen.spice
