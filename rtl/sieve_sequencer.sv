@@ -37,7 +37,7 @@ module sieve_sequencer (
     assign settings_ok = (harmonic <= 3'd4) && (periods != 10'd0) && !periods[0]
                          && (periods <= 10'd512);
 
-    // square wave of period SAMPLES/k
+    // square wave of period 144/k samples
     logic [7:0] wave_length, quadrature_start;
     always_comb begin
         case (harmonic_held)

@@ -26,14 +26,14 @@ Every device is a 1.8 V device of SKY130, at a supply of 1.62 V to 1.98 V and -4
 
 ## Results
 
-All figures come from one `signoff run signoff/iron_sieve.toml` on this machine and are from schematic simulation of the transistor-level circuit, with the sequencer in Icarus through d_cosim where it acts. No layout is drawn yet, so nothing here is extracted, and no figure comes from the model.
+All figures come from the `signoff run signoff/iron_sieve.toml` of one `.ci/run` in a clean clone on this machine, and are from schematic simulation of the transistor-level circuit, with the sequencer in Icarus through d_cosim where it acts. No layout is drawn yet, so nothing here is extracted, and no figure comes from the model.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | Fundamental error, 0.5 Vref tone at 30 degrees, M = 2 (`tone`) | within 5% | 0.30% | 0.30% | -1.10% | -1.10% |
 | The same with the boundary residues removed (`tone`) | within 0.9% | -0.004% | 0.052% | -0.003% | 0.039% |
 | I11 and I21 with zero input, M = 2 (`zero`) | within 4 counts | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| OTA DC gain in integrator feedback (`ota_loop`) | at least 50 dB | 65.3 dB | 64.3 dB | 65.2 dB | 64.3 dB |
+| OTA DC gain in integrator feedback (`ota_loop`) | at least 50 dB | 65.3 dB | 64.4 dB | 65.3 dB | 64.3 dB |
 | Differential phase margin, worse of phi1 and phi2 (`ota_loop`) | at least 60 degrees | 76.4 | 83.0 | 72.8 | 70.6 |
 | Common-mode phase margin, CMFB capacitors held (`ota_loop`) | at least 60 degrees | 82.5 | 83.4 | 83.2 | 82.0 |
 | Integrator settling to 0.1% (`settle`) | at most 200 ns | | 100.6 ns | | |
@@ -83,4 +83,4 @@ Wall time of one ngspice thread for each run, in the whole sign-off run with eig
 | power (40 clocks) | 43 s | | | |
 | startup (40 us) | 19 s | 17 s | 20 s | 30 s |
 
-The tone at tt alone took 8 min 57 s of CPU time (`sizing/rundeck.py benches/tone.sp --corner tt`). The whole `signoff run` took 12 min 10 s of wall time and 93 min of CPU time. The wall time of the whole of CI is RESULT_CI_TIME.
+The tone at tt alone took 8 min 57 s of CPU time (`sizing/rundeck.py benches/tone.sp --corner tt`). The whole `signoff run` took 12 min 10 s of wall time and 93 min of CPU time. The whole of `.ci/run` in a clean clone with an empty HOME took 12 min 20 s of wall time and 92 min of CPU time, and ended in SIGNOFF OPEN with every open item listed in `signoff/pending`.
