@@ -73,7 +73,7 @@ The project needs ngspice 45 with XSPICE and its Icarus co-simulation (`ivlng`),
 
 ## Run times
 
-Wall time of one ngspice thread for each run, in the whole sign-off run with eight runs at a time on eight cores.
+Wall time of one ngspice thread for each run, read from a whole `signoff run` made before the CI run, with eight runs at a time on eight cores.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
