@@ -14,7 +14,6 @@ echo "i21 = $&i21"
 
 * integrator state in DAC steps (Cdac Vref / Cf) before samples 0, 144 and 288 of each window,
 * read at the end of the phi2 that precedes the sample's phi1
-let tclk = 1/1.152e6
 let vstate = (v(xdut.outp) - v(xdut.outn))/((v(vrefp) - v(vrefn))/3)
 foreach boundary 0 144 288 432 576
   let when_read = (11 + $boundary)*tclk - 2e-9

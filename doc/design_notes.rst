@@ -66,6 +66,11 @@ of each charge packet on the summing node. Finite gain scales the input and the 
 alike, so the tone's gain error with the quantizer residues removed stays within 0.06% at every
 corner (``tone`` deck, row fundamental_gain), and the row fundamental is met.
 
+The first version of the deck averaged five alternating steps. Any constant charge that a cycle
+adds then stays in the mean as a fifth of itself, so the figure moved with it. The deck now
+averages four steps, two each way, and its measurement is tested on synthetic steps with a
+constant drift (``tests/test_deck_measures.py``).
+
 Attempt 1 made the low-Vt PMOS cascodes twice as long (16/2 um). The gain rose only to 66.5 dB
 at ff_cold and 68.2 dB at tt, the step error to -0.155% and -0.067%, and the phi1 margin fell to
 50.7 degrees at ff_cold, because the larger cascode lowers the folding-node pole. The change was

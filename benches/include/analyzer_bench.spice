@@ -1,5 +1,5 @@
-* Analyzer with its sequencer, fed as on chip. The deck sets tone_amp (differential, V),
-* tone_phase (degrees at the first sample of the window) and run_clocks.
+* Analyzer with its sequencer, fed as on chip. The deck sets tone_amp (differential, V) and
+* tone_phase (degrees at the first sample of the window).
 .include $ROOT/benches/include/cells.spice
 
 .param tclk={1/1.152e6}
