@@ -83,4 +83,4 @@ Wall time of one ngspice thread for each run, read from a whole `signoff run` ma
 | power (40 clocks) | 43 s | | | |
 | startup (40 us) | 19 s | 17 s | 20 s | 30 s |
 
-The tone at tt alone took 8 min 57 s of CPU time (`sizing/rundeck.py benches/tone.sp --corner tt`). The whole `signoff run` took 12 min 10 s of wall time and 93 min of CPU time. The whole of `.ci/run` in a clean clone with an empty HOME took 12 min 20 s of wall time and 92 min of CPU time, and ended in SIGNOFF OPEN with every open item listed in `signoff/pending`.
+The tone at tt alone took 8 min 57 s of CPU time (`sizing/rundeck.py benches/tone.sp --corner tt`). The whole `signoff run` took 12 min 10 s of wall time and 93 min of CPU time. The whole of `.ci/run` in a clean clone with an empty HOME took 11 min 50 s of wall time and 88 min of CPU time, and ended in SIGNOFF OPEN with every open item listed in `signoff/pending`.
