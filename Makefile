@@ -2,13 +2,31 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-all: tables rtl
+LAYOUT := build/gds/sieve_core.gds
+
+all: tables rtl layout
 
 tables:
 	$(MAKE) -C sizing
 
 rtl:
 	$(MAKE) -C rtl
+
+layout: $(LAYOUT)
+
+$(LAYOUT): $(filter-out layout/plot.py,$(wildcard layout/*.py))
+	$(PYTHON) layout/sieve_core.py $@
+
+plots: doc/plots/sieve_core_layout.png
+
+doc/plots/sieve_core_layout.png: $(LAYOUT) layout/plot.py
+	$(PYTHON) layout/plot.py $< $@
+
+crossings: all
+	$(PYTHON) crossings/run.py
+
+zero_mismatch: all
+	$(PYTHON) model/zero_mismatch.py
 
 tone: all
 	signoff sim signoff/iron_sieve.toml tone --corner tt
@@ -25,4 +43,4 @@ check: test
 clean:
 	rm -rf build
 
-.PHONY: all tables rtl tone test check clean
+.PHONY: all tables rtl layout plots crossings zero_mismatch tone test check clean

@@ -4,13 +4,14 @@ tone: 0.5 Vref fundamental at 30 degrees, M = 2, in phase then quadrature
 
 .control
 set num_threads=1
-save done v0 v1 v2 v3 v4 v5 v6 v7 v8 v9 v10 v11 v12 v13 v14 v15 v16 v17
+save done v0 v1 v2 v3 v4 v5 v6 v7 v8 v9 v10 v11 v12 v13 v14 v15 v16 v17 d vdda
 save xdut.outp xdut.outn vrefp vrefn
 tran 10n 512u 0 20n
 .include $ROOT/benches/include/read_signatures.spice
 echo "finished = $&finished"
 echo "i11 = $&i11"
 echo "i21 = $&i21"
+echo "ones_pct = $&ones_pct"
 
 * integrator state in DAC steps (Cdac Vref / Cf) before samples 0, 144 and 288 of each window,
 * read at the end of the phi2 that precedes the sample's phi1

@@ -47,12 +47,4 @@ xpox TX P2B SN VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.
 xnoy TY P2 SP VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpoy TY P2B SP VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* estimated wire loads
-cwax AX VSSA 8f
-cway AY VSSA 8f
-cwbx BX VSSA 12f
-cwby BY VSSA 12f
-cwtx TX VSSA 6f
-cwty TY VSSA 6f
-
 .ends sieve_chopper

@@ -22,10 +22,4 @@ xcfn4 SP OUTN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcfn5 SP OUTN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcfn6 SP OUTN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* estimated wire loads
-cwsp SP VSSA 8f
-cwsn SN VSSA 8f
-cwop OUTP VSSA 15f
-cwon OUTN VSSA 15f
-
 .ends sieve_core

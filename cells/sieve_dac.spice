@@ -37,10 +37,4 @@ xpox TX P2B SN VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.
 xnoy TY P2 SP VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpoy TY P2B SP VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* estimated wire loads
-cwbx BX VSSA 10f
-cwby BY VSSA 10f
-cwtx TX VSSA 5f
-cwty TY VSSA 5f
-
 .ends sieve_dac

@@ -9,9 +9,11 @@ Comparator hysteresis
 
 The first StrongARM drove the NAND SR latch directly. The two NAND inputs load the StrongARM
 outputs differently in each latch state, which gave 2.6 mV of hysteresis at tt
-(``benches/comparator_block.sp``), so every 1 mV decision repeated the one before. Each
-StrongARM output now drives the latch through two inverters, and the hysteresis is below the
-0.5 mV step of the deck's ramp at every corner.
+(the comparator deck, now ``benches/comparator.sp``), so every 1 mV decision repeated the one
+before. Each StrongARM output now drives the latch through two inverters, and the hysteresis is
+below the 0.5 mV step of the deck's ramp at every corner. The row comparator_hysteresis holds it
+within one step of the ramp at every corner, and comparator_decisions holds the 1 mV decisions
+after full-scale ones the other way.
 
 The deck runs with ``method=gear``. With the trapezoidal method a few millivolts of numerical
 ringing on the latch nodes made the 1 mV decisions random.
@@ -59,19 +61,84 @@ after), and the deck reads I in the middle of the quadrature window and Q at the
 Integrator step per bit
 -----------------------
 
-The step that one bit puts on the integrator is short of Cdac Vref / Cf by 0.09% (ss_cold) to
-0.26% (ff_cold) in the ``dac_step`` deck, against the 0.1% that the plan's review asks for. The
-loaded OTA gain of 64.3 to 65.3 dB leaves about (1/A)(1 + (Cs + Cdac + Cp)/Cf), 0.15% to 0.2%,
-of each charge packet on the summing node. Finite gain scales the input and the DAC packets
-alike, so the tone's gain error with the quantizer residues removed stays within 0.06% at every
-corner (``tone`` deck, row fundamental_gain), and the row fundamental is met.
+The ``dac_step`` deck first ran at the default reltol of 1e-3, which resolves about 1 mV on a
+0.85 V node, while 0.1% of the step is 0.27 mV. Its figure was numerical noise: -0.26% at
+ff_cold on the landed cut, -0.35% with the core's wire loads removed, and -0.24% at the same
+corner from ``sizing/rundeck.py`` with another model include. Halving the clock left it where it
+was, so it was no settling error either. The deck now runs at reltol 1e-5 and again at 5e-6, and
+the row dac_step_reltol holds the difference to 0.02 percentage points (0.0005 to 0.0007 on the
+schematic at every corner, ``signoff sim`` of ``dac_step``). At reltol 1e-5 the step per bit is
+short by 0.163% at tt, 0.111% at ss_hot, 0.107% at ss_cold and 0.026% at ff_cold.
+
+Finite gain predicts about (1/A)(1 + (Cs + Cdac + Cp)/Cf), 0.10% at the 65.3 dB of tt, which is
+most but not all of the figure. Three attempts were made to reach 0.1%, each run with
+``dac_step`` and ``ota_loop`` at the four corners on the schematic.
+
+Attempt 1 made the low-Vt PMOS cascodes twice as long (16/2 um). The gain rose only to 66.5 dB
+at ff_cold and 68.2 dB at tt, the step error (then read at reltol 1e-3) to -0.155% and -0.067%,
+and the phi1 margin fell to 50.7 degrees at ff_cold, because the larger cascode lowers the
+folding-node pole. The change was taken back.
+
+Attempt 2 raised the output resistance on the NMOS side. At tt the sinks give 3.3 uS of the
+output conductance against 3.4 uS on the PMOS side, so the sinks (XM10 to XM13), the tail units
+and the two bias references they mirror were made 8/2 um in place of 4/1 um, at the same current
+density. The loaded gain rose by 0.6 dB (65.9 dB at tt), the margins held (69.3 degrees at
+ff_cold), but the step error grew to -0.177% at tt, -0.107% at ss_hot, -0.101% at ss_cold and
+-0.061% at ff_cold. The change was taken back.
+
+Attempt 3 gave the PMOS folding sources more drain headroom, with the lower device of the VCP
+self-cascode (XM6B of ``sieve_bias``) at l = 2 um in place of 1 um. The gain rose to 68.3 dB at
+tt and 67.2 dB at ff_cold but fell to 64.3 dB at ss_hot, the margins rose (74.2 degrees at
+ff_cold), and the step error became -0.140% at tt, -0.127% at ss_hot, -0.083% at ss_cold and
+0.000% at ff_cold. It still misses at two corners, moves ss_hot the wrong way and takes 60 mV of
+the PMOS cascode's headroom at 1.62 V, so it was taken back too.
+
+Neither the gain of attempt 2 nor that of attempt 3 moved the figure as finite gain predicts, so
+the remainder is not the OTA's DC gain alone, and its cause is not found yet. The row
+dac_step_weight stays open in ``signoff/pending`` with the figures above. Finite gain scales the
+input and the DAC packets alike, so the tone's gain error with the quantizer residues removed
+stays within 0.06% at every corner (row fundamental_gain), and the row fundamental is met.
 
 The first version of the deck averaged five alternating steps. Any constant charge that a cycle
 adds then stays in the mean as a fifth of itself, so the figure moved with it. The deck now
 averages four steps, two each way, and its measurement is tested on synthetic steps with a
 constant drift (``tests/test_deck_measures.py``).
 
-Attempt 1 made the low-Vt PMOS cascodes twice as long (16/2 um). The gain rose only to 66.5 dB
-at ff_cold and 68.2 dB at tt, the step error to -0.155% and -0.067%, and the phi1 margin fell to
-50.7 degrees at ff_cold, because the larger cascode lowers the folding-node pole. The change was
-taken back. The row stays open in ``signoff/pending``.
+Saturation check of the loop bench
+----------------------------------
+
+The loop bench read each OTA device's ``vds`` and ``vdsat`` by its name in the schematic. An
+extracted core has renumbered devices, so the check would void every run on the drawn core. The
+bench now holds a replica of each amplifier device of the same type and size, whose terminals it
+sets (with ``alter`` after a first operating point) to the node voltages of its twin in the held
+core, and reads the replica. On the schematic the replicas give the same 62.6 mV of least margin
+at ff_cold as the devices themselves did. The replicas copy the sizes of ``sieve_ota``, so a
+resized OTA device must be resized in the bench too.
+
+Input step in the settling bench
+--------------------------------
+
+The settling deck first stepped its input in mid phi2. On the extracted core the chopper's
+crossing node couples about 2.2 fF to the sampling capacitor's bottom plate and 0.1 fF to the
+summing node, so that step put a glitch on the integrator output some 200 ns into phi2, and
+``settle_ns`` read 194.5 ns at ss_hot (``signoff sim`` of ``settle`` on the extracted core). The
+output itself was inside 0.1% of its step from about 130 ns on. The deck now moves its input in
+mid phi1, when the sampling capacitors follow it and the summing nodes are isolated, and the
+same samples are integrated in the same cycles. It reads 124.5 ns at ss_hot on the extracted
+core and 91.1 ns at tt.
+
+Parasitics of the drawn core
+----------------------------
+
+The channel of the first assembly ran the two summing nodes, the capacitor tops of both sides
+and the CMFB sense node beside one another. Its extraction gave 10.7 fF from SN to SP, 10.1 fF
+from the y side's Cs top to the x side's Cdac top, and 23.2 fF from CMS to OUTP against 9.0 fF to
+OUTN, which turns differential output into a common-mode error. The tracks are now grouped by
+side, CMS runs between OUTP and OUTN, and grounded shield tracks part the groups. SN to SP fell
+to 0.5 fF and CMS sees 23.2 fF and 22.3 fF. The Cs/Cdac ratio of each side, from the capacitance
+across the units alone, is 1.5007 (x) and 1.4996 (y).
+
+The extracted Cf carries 4.7 fF more per side from its top-plate straps than Cdac carries in
+proportion, so the step per bit against the drawn ratio Cdac/Cf reads about 0.45 percentage
+points lower on the extracted core (-0.67% at tt) than on the schematic. Cf scales the
+integrator swing only, and the signatures follow Cs/Cdac.

@@ -22,12 +22,13 @@ def tone(n, offset, harmonics, samples=signatures.SAMPLES):
 
 
 def window(signal, harmonic, periods, quadrature, state=0.0, gain=signatures.GAIN,
-           samples=signatures.SAMPLES, offset=0.0):
+           samples=signatures.SAMPLES, offset=0.0, threshold=0.0):
     """Run one window; returns the signature, the state after it and the residues.
 
     signal(n) gives x(n) in Vref for sample n of the window. offset is the modulator's own input
-    offset in counts a sample, which the half-window flip removes. The residues are the integrator
-    state in DAC steps at the window's start, middle and end.
+    offset in counts a sample, which the half-window flip removes, and threshold the comparator's
+    in DAC steps of the integrator state. The residues are the integrator state in DAC steps at
+    the window's start, middle and end.
     """
     total = periods * samples
     half = total // 2
@@ -36,10 +37,10 @@ def window(signal, harmonic, periods, quadrature, state=0.0, gain=signatures.GAI
     for n in range(total):
         flip = 1 if n < half else -1
         q = square_wave(n, harmonic, quadrature, samples) * flip
-        bit = 1 if state >= 0 else -1
+        bit = 1 if state >= threshold else -1
         # the bit decided before sample n is integrated with sample n
         state += gain * q * signal(n) + offset - bit
-        next_bit = 1 if state >= 0 else -1
+        next_bit = 1 if state >= threshold else -1
         count += flip * next_bit
         if n == half - 1:
             residues.append(residue(state))

@@ -58,6 +58,21 @@ def test_known_counts():
     assert tone_post.figures("\n".join(text))["a1_phase_deg"] == pytest.approx(-28.8, abs=0.2)
 
 
+def test_second_phase_reads_zero_error():
+    result = tone_post.figures(synthetic_log(phase=5 * math.pi / 4))
+    assert result["a1_gain_error_pct"] == pytest.approx(0.0, abs=0.05)
+    assert result["a1_phase_deg"] == pytest.approx(-135.0, abs=1.5)
+
+
+def test_known_counts_at_225_degrees():
+    # 0.5 Vref at 225 degrees gives -99.3 and 95.1 counts at M = 2
+    text = synthetic_log(phase=5 * math.pi / 4).splitlines()
+    text[1], text[2] = "i11 = -99", "i21 = 95"
+    result = tone_post.figures("\n".join(text))
+    assert result["a1_error_pct"] == pytest.approx(-0.22, abs=0.05)
+    assert result["a1_phase_deg"] == pytest.approx(-134.9, abs=0.2)
+
+
 @pytest.mark.parametrize("edit", [
     ("finished = 1", "finished = 0"),
     ("i11 = ", "i11x = "),

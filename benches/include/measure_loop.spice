@@ -1,19 +1,19 @@
-* loop gain of the copies x1.. (phi1) and x2.. (phi2) by double injection, and the worse of the
-* two phases; reads each copy's xheld nodes and probe sources
+* loop gain of the copies 1.. (phi1) and 2.. (phi2) by double injection, and the worse of the
+* two phases; reads each copy's pin nodes (gp_1vd ...) and probe sources (v.x1id.vdp ...)
 ac dec 40 100 10g
 let gain_worst = 1e9
 let pm_diff_worst = 1e9
 let pm_cm_worst = 1e9
 let fc_worst = 1e18
 foreach phase 1 2
-  let gate = v(x{$phase}vd.xheld.gp) - v(x{$phase}vd.xheld.gn)
-  let amp = (v(x{$phase}vd.xheld.outp) - v(x{$phase}vd.xheld.outn))/gate
-  let tv = -(v(x{$phase}vd.xheld.sp) - v(x{$phase}vd.xheld.sn))/gate
-  let ix = i(v.x{$phase}id.xheld.vdp) - i(v.x{$phase}id.xheld.vdn)
+  let gate = v(gp_{$phase}vd) - v(gn_{$phase}vd)
+  let amp = (v(outp_{$phase}vd) - v(outn_{$phase}vd))/gate
+  let tv = -(v(sp_{$phase}vd) - v(sn_{$phase}vd))/gate
+  let ix = i(v.x{$phase}id.vdp) - i(v.x{$phase}id.vdn)
   let ti = ix/(1 - ix)
   let loop_diff = (tv*ti - 1)/(tv + ti + 2)
-  let tvc = -v(x{$phase}vc.xheld.cms)/v(x{$phase}vc.xheld.cmg)
-  let ixc = i(v.x{$phase}ic.xheld.vcp)
+  let tvc = -v(cms_{$phase}vc)/v(cmg_{$phase}vc)
+  let ixc = i(v.x{$phase}ic.vcp)
   let tic = ixc/(1 - ixc)
   let loop_common = (tvc*tic - 1)/(tvc + tic + 2)
 

@@ -21,3 +21,11 @@ foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
   let weight = 2*weight
 end
 let finished = (v(done)[last] gt 0.5) and (done_at_i lt 0.5)
+
+* share of ones of D over both windows in percent, zero unless the sequencer finished them
+let d_high = v(d) gt v(vdda)/2
+let from_time = 12*tclk
+let to_time = 588*tclk
+let ones = -1
+meas tran ones avg d_high from=$&from_time to=$&to_time
+let ones_pct = 100*ones*finished

@@ -1,5 +1,5 @@
-sieve_comparator block bench
-.include $ROOT/cells/sieve_comparator.spice
+comparator: resolution, decisions, kickback, offset and hysteresis of sieve_comparator
+.include $ROOT/benches/include/cells.spice
 
 .param per=868n vcm=0.85 full=0.5 small=1m
 .param ramp=32.25m step=0.5m

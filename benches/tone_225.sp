@@ -1,0 +1,28 @@
+tone_225: 0.5 Vref fundamental at 225 degrees, M = 2, in phase then quadrature
+* At 225 degrees both signatures have the opposite sign to those at 30 degrees, and they are of
+* equal size, where quantization costs the amplitude most.
+.param tone_amp=0.4 tone_phase=225
+.include $ROOT/benches/include/analyzer_bench.spice
+
+.control
+set num_threads=1
+save done v0 v1 v2 v3 v4 v5 v6 v7 v8 v9 v10 v11 v12 v13 v14 v15 v16 v17 d vdda
+save xdut.outp xdut.outn vrefp vrefn
+tran 10n 512u 0 20n
+.include $ROOT/benches/include/read_signatures.spice
+echo "finished = $&finished"
+echo "i11 = $&i11"
+echo "i21 = $&i21"
+echo "ones_pct = $&ones_pct"
+
+* integrator state in DAC steps (Cdac Vref / Cf) before samples 0, 144 and 288 of each window,
+* read at the end of the phi2 that precedes the sample's phi1
+let vstate = (v(xdut.outp) - v(xdut.outn))/((v(vrefp) - v(vrefn))/3)
+foreach boundary 0 144 288 432 576
+  let when_read = (11 + $boundary)*tclk - 2e-9
+  let state_now = -100
+  meas tran state_now find vstate at=$&when_read
+  echo "state_$boundary = $&state_now"
+end
+.endc
+.end
