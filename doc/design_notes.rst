@@ -138,7 +138,8 @@ side, CMS runs between OUTP and OUTN, and grounded shield tracks part the groups
 to 0.5 fF and CMS sees 23.2 fF and 22.3 fF. The Cs/Cdac ratio of each side, from the capacitance
 across the units alone, is 1.5007 (x) and 1.4996 (y).
 
-The extracted Cf carries 4.7 fF more per side from its top-plate straps than Cdac carries in
-proportion, so the step per bit against the drawn ratio Cdac/Cf reads about 0.45 percentage
-points lower on the extracted core (-0.67% at tt) than on the schematic. Cf scales the
-integrator swing only, and the signatures follow Cs/Cdac.
+The extracted Cf carries 4.7 fF a side (0.7% of Cf) more from its top-plate straps than Cdac
+carries in proportion, so the step per bit against the drawn ratio Cdac/Cf reads about half a
+percentage point lower on the extracted core (-0.67% at tt, whole ``signoff run`` of
+``signoff/iron_sieve.toml``) than on the schematic (-0.16%). Cf scales the integrator swing
+only, and the signatures follow Cs/Cdac.

@@ -113,11 +113,108 @@ Cases from the second reading
      - high
      - The tone bench also prints the amplitude error with the quantizer's residues at the
        window boundaries removed, held to 0.9%.
-     - open: row fundamental_gain, listed in ``signoff/pending``.
+     - Row fundamental_gain at every corner, and the 225 degree tone (rows fundamental_225 and
+       fundamental_gain_225) at tt and ff_cold.
    * - C3
      - Only the loop-gain row was planned on the extracted core, so a layout that adds
        capacitance across Cdac passes DRC, LVS and loop gain and misses the fundamental.
      - high
      - Tone at every corner and settle at ss_hot run on the extracted core, with the same
        limits.
-     - open: the core is not drawn yet.
+     - Rows fundamental and settling, judged on the extracted core in
+       ``signoff/iron_sieve.toml``.
+
+Findings on the first transistor-level cut
+------------------------------------------
+
+The landed first cut was read as netlists and waveforms, run again in a clean clone, and run on
+tones it had not seen.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 24 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - ``zero`` printed ``finished`` but no row held it, so a co-simulation that delivered no
+       signatures read I11 = I21 = 0 and passed both zero rows at every corner.
+     - high
+     - The deck prints the share of ones of D over both windows, held at 0 unless the sequencer
+       finished them.
+     - Row zero_run (40% to 60%) at every corner. A copy of the deck with the co-simulation cut
+       read 0 and failed it (design notes, Dead co-simulation in the zero bench).
+   * - V2
+     - ``ota_loop`` read ``@m`` values of the OTA's devices, which extraction renumbers, so every
+       loop row would be void on the drawn core.
+     - high
+     - Replicas of the amplifier devices, biased at the node voltages of their twins, and every
+       core copy at the deck's top level so its inner nets can be probed after extraction.
+     - Rows loop_bench_saturation and loop_bench_common_mode, and the OTA rows, on the extracted
+       core at every corner.
+   * - V3
+     - A clean-clone CI took 26 min 23 s (201 CPU-minutes) on another machine, with ``tone`` and
+       ``zero`` over 21 CPU-minutes each.
+     - medium
+     - Not fixed. The only lever found that halves the run (trtol 7 in place of the 1 that
+       ngspice takes with XSPICE devices) made the comparator decide wrongly, so the decks keep
+       their numerics (design notes, Run time of the long benches).
+     - The CPU time of each long bench and of CI, recorded in the README.
+   * - V4
+     - ``dac_step_weight`` missed 0.1% by up to 0.26% at ff_cold, with one attempt of three
+       recorded.
+     - medium
+     - The deck ran at reltol 1e-3, which does not resolve 0.1% of a step, and now runs at 1e-5
+       and 5e-6. Attempts 2 (NMOS sinks and tail 8/2 um) and 3 (more headroom for the folding
+       sources) were recorded and taken back.
+     - Rows dac_step_weight (open, ``signoff/pending``) and dac_step_reltol at every corner.
+   * - V5
+     - ``ota_block.sp`` and ``comparator_block.sp`` measured what no row held, so the
+       comparator's hysteresis could come back unseen.
+     - medium
+     - The comparator deck is the bench ``comparator`` of the configuration. The OTA block deck
+       is removed, because ``ota_loop`` holds its gain, margins, operating point and saturation.
+       Its saturation check at full output swing is not kept.
+     - Rows comparator_hysteresis and comparator_decisions at every corner.
+   * - V6
+     - ``tone`` ran one tone phase, while the 5% must hold at any phase and quantization alone
+       can take 4.1% at M = 2.
+     - medium
+     - A second tone deck at 225 degrees, where both signatures are of equal size and of the
+       opposite sign to those at 30 degrees.
+     - Rows fundamental_225 and fundamental_gain_225 at tt and ff_cold.
+
+Findings on the drawn core
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 24 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The first channel ran SN beside SP, the two sides' capacitor tops beside each other and
+       CMS beside OUTP only (10.7 fF SN to SP, 23.2 fF against 9.0 fF from CMS to the outputs).
+     - medium
+     - Tracks grouped by side, CMS between OUTP and OUTN, grounded shields between the groups.
+     - The extraction of ``signoff/sieve_core.toml`` (design notes, Parasitics of the drawn
+       core).
+   * - L2
+     - The settling deck stepped its input in mid phi2, whose glitch through the chopper's
+       parasitics read as 194.5 ns of settling on the extracted core.
+     - medium
+     - The input moves in mid phi1, and the same samples are integrated in the same cycles.
+     - Row settling at ss_hot on the extracted core.
+   * - L3
+     - One x-side Cs unit strapped to the y side in the capacitor map passes DRC and moves the
+       gain of one side by a third.
+     - high
+     - None needed in the design.
+     - The planted fault ``cs_unit_on_other_side``, caught by LVS in ``signoff/sieve_core.toml``.

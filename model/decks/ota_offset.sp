@@ -24,6 +24,10 @@ lholdn outn sp 1e9
 bhold cmshold 0 v = v(vbcm) + 0.5*(v(outp) + v(outn)) - v(vcm)
 lholdc cmshold cms 1e9
 
+* a starting guess at the held state, without which some mismatch samples of the extracted core
+* find no operating point
+.nodeset v(outp)=0.85 v(outn)=0.85 v(sp)=0.85 v(sn)=0.85 v(cms)=0.6
+
 .control
 set num_threads=1
 op

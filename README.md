@@ -26,37 +26,50 @@ Every device is a 1.8 V device of SKY130, at a supply of 1.62 V to 1.98 V and -4
 
 ## Results
 
-All figures come from the `signoff run signoff/iron_sieve.toml` of one `.ci/run` in a clean clone on this machine, and are from schematic simulation of the transistor-level circuit, with the sequencer in Icarus through d_cosim where it acts. No layout is drawn yet, so nothing here is extracted, and no figure comes from the model.
+The figures below come from one whole `signoff run signoff/iron_sieve.toml` on this machine, made before the long decks were switched to the KLU solver, and from `signoff run signoff/sieve_core.toml`. The integrator core (`sieve_core`: chopper, DAC, OTA and the feedback capacitors) is simulated from its extracted layout in every row, and the bias network, the comparator and the clock generator from their schematics, with the sequencer in Icarus through d_cosim where it acts. No figure here comes from the model except `offset_mc`, whose model is fed by transistor benches of the extracted core.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| Fundamental error, 0.5 Vref tone at 30 degrees, M = 2 (`tone`) | within 5% | 0.30% | 0.30% | -1.10% | -1.10% |
-| The same with the boundary residues removed (`tone`) | within 0.9% | -0.004% | 0.052% | -0.003% | 0.039% |
-| I11 and I21 with zero input, M = 2 (`zero`) | within 4 counts | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| OTA DC gain in integrator feedback (`ota_loop`) | at least 50 dB | 65.3 dB | 64.4 dB | 65.3 dB | 64.3 dB |
-| Differential phase margin, worse of phi1 and phi2 (`ota_loop`) | at least 60 degrees | 76.4 | 83.0 | 72.8 | 70.6 |
-| Common-mode phase margin, CMFB capacitors held (`ota_loop`) | at least 60 degrees | 82.5 | 83.4 | 83.2 | 82.0 |
-| Integrator settling to 0.1% (`settle`) | at most 200 ns | | 100.6 ns | | |
-| Output common mode within 20 mV after a 5 us supply ramp (`startup`) | at most 20 us | 8.7 us | 8.7 us | 7.8 us | 8.7 us |
-| Analog supply power (`power`) | at most 0.55 mW | 0.083 mW | | | |
-| Integrator step per bit against Cdac Vref / Cf (`dac_step`) | within 0.1% | -0.12% | -0.11% | -0.09% | -0.26% |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist |
+|---|---|---|---|---|---|---|
+| Fundamental error, 0.5 Vref tone at 30 degrees, M = 2 (`tone`) | within 5% | 0.30% | 0.30% | 0.30% | -1.10% | core extracted |
+| The same with the boundary residues removed (`tone`) | within 0.9% | -0.021% | 0.048% | 0.025% | 0.009% | core extracted |
+| Fundamental error at 225 degrees (`tone_225`) | within 5% | -1.18% | | | 0.81% | core extracted |
+| The same with the boundary residues removed (`tone_225`) | within 0.9% | -0.024% | | | 0.002% | core extracted |
+| I11 and I21 with zero input, M = 2 (`zero`) | within 4 counts | 0, 0 | 0, 0 | 0, 0 | 0, 0 | core extracted |
+| Share of ones of D over both zero windows (`zero`) | 40% to 60% | 50.00% | 49.99% | 50.00% | 50.00% | core extracted |
+| I11 and I21 with zero input over 20 mismatch seeds (`offset_mc`) | within 4 counts | -2 to 2 | | | | model fed by the extracted core |
+| OTA DC gain in integrator feedback (`ota_loop`) | at least 50 dB | 64.7 dB | 63.7 dB | 64.6 dB | 63.8 dB | core extracted |
+| Differential phase margin, worse of phi1 and phi2 (`ota_loop`, also core_phase_margin) | at least 60 degrees | 80.6 | 86.5 | 82.3 | 76.9 | core extracted |
+| Common-mode phase margin, CMFB capacitors held (`ota_loop`) | at least 60 degrees | 87.1 | 86.4 | 86.4 | 87.0 | core extracted |
+| Integrator settling to 0.1% (`settle`) | at most 200 ns | | 124.5 ns | | | core extracted |
+| Output common mode within 20 mV after a 5 us supply ramp (`startup`) | at most 20 us | 8.7 us | 7.8 us | 7.8 us | 7.8 us | core extracted |
+| Analog supply power (`power`) | at most 0.55 mW | 0.085 mW | | | | core extracted |
+| Integrator step per bit against Cdac Vref / Cf (`dac_step`) | within 0.1% | -0.67% | -0.49% | -0.58% | -0.70% | core extracted |
+| Comparator hysteresis (`comparator`) | within 0.5 mV | 0 | 0 | 0 | 0 | schematic |
 
-The signatures of the tone were I11 = 120 and I21 = -68 at tt and ss_hot, and I11 = 120 and I21 = -64 at ss_cold and ff_cold, against 119.1 and -68.8 for an ideal modulator. The step per bit misses its limit at three corners and is listed in `signoff/pending` with the other open items. The model, its rows and the sequencer's OpenROAD flow are not built yet.
+The signatures of the 30 degree tone were I11 = 120 and I21 = -68 at tt, ss_hot and ss_cold and I21 = -64 at ff_cold, and those of the 225 degree tone I11 = -100 with I21 = 92 at tt and 96 at ff_cold. Over the 20 seeds of `offset_mc` (a later `signoff sim` of that bench) the OTA offset at the summing node was -10.3 mV to 3.8 mV and the comparator's -12.75 mV to 10.5 mV. The drawn core is 325 um by 86 um and passes DRC, LVS and extraction, with SIGNOFF PASS in `signoff/sieve_core.toml`. The step per bit misses its limit at every corner and stands in `signoff/pending` with the other open items, after three recorded attempts. The model of the modulator's errors and noise, its rows and the sequencer's OpenROAD flow are not built yet.
+
+Outside CI, `make crossings` ran the blocks' shortest benches at four crossings of the specification's ranges on the schematic; only the step per bit missed there, and every figure is in `doc/crossings.rst`. `make zero_mismatch` records the transistor `zero` bench beside the model at two of the same seeds in `doc/zero_mismatch.rst`.
+
+![The drawn integrator core](doc/plots/sieve_core_layout.png)
 
 ## Use
 
 On a fresh machine with the tools below, in a clone of this repository:
 
 ```
-make tone      # the analyzer on the 0.5 Vref tone at tt: signatures, amplitude and phase
-make check     # the Python and Icarus tests, then signoff run on every configuration
+make tone           # the analyzer on the 0.5 Vref tone at tt: signatures, amplitude and phase
+make check          # the Python and Icarus tests, then signoff run on every configuration
+make layout         # build/gds/sieve_core.gds from layout/sieve_core.py
+make plots          # the layout picture for the documents
+make crossings      # the shortest benches at the crossings, written to doc/crossings.rst
+make zero_mismatch  # zero on transistors beside the model at two seeds, doc/zero_mismatch.rst
 ```
 
-`make tone` builds the sizing tables and the sequencer, runs the `tone` bench at tt (about ten minutes of one core) and prints `i11`, `i21`, `a1_error_pct`, `a1_phase_deg` and `a1_gain_error_pct`.
+`make tone` builds the sizing tables, the sequencer and the core's layout, runs the `tone` bench at tt on the extracted core (about eight minutes of one core) and prints `i11`, `i21`, `a1_error_pct`, `a1_phase_deg` and `a1_gain_error_pct`.
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and its Icarus co-simulation (`ivlng`), Icarus Verilog, Verilator for lint, Python 3.11 with pytest, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace. `signoff run` judges every row of `signoff/iron_sieve.toml` at its corners, and only its last line SIGNOFF PASS means signed off. A run that ends in SIGNOFF OPEN has every failing item listed in `signoff/pending`. `.ci/run` installs the Python and system packages it uses (pytest, make, patch), builds everything from source and runs `make check`.
+The project needs ngspice 45 with XSPICE and its Icarus co-simulation (`ivlng`), Icarus Verilog, Verilator for lint, Python 3.11 with pytest, gdstk and matplotlib, Magic and Netgen for the layout checks, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace. `signoff run` judges every row of `signoff/iron_sieve.toml` at its corners, and only its last line SIGNOFF PASS means signed off. A run that ends in SIGNOFF OPEN has every failing item listed in `signoff/pending`. `.ci/run` installs the Python and system packages it uses (pytest, gdstk, matplotlib, make, patch), builds everything from source and runs `make check`.
 
 ## Layout of the repository
 
@@ -65,22 +78,26 @@ The project needs ngspice 45 with XSPICE and its Icarus co-simulation (`ivlng`),
 | `cells/` | one SPICE subcircuit a block, sized from the tables, and the analyzer top `sieve_analyzer` included by the benches |
 | `sizing/` | gm/ID, Ron and gate delay tables generated with ngspice, and their look-ups |
 | `rtl/` | the sequencer, its d_cosim wrapper and its Icarus testbench |
-| `benches/` | plain ngspice decks, one a bench, and the post-processing of the tone run. `ota_block.sp` and `comparator_block.sp` are block decks for design work, run with `python3 sizing/rundeck.py DECK --corner C --dir FOLDER` and not by signoff |
-| `model/` | the signature arithmetic and an ideal modulator |
-| `signoff/` | the configuration, the locked limits and the open items |
+| `benches/` | plain ngspice decks, one a bench, and the post-processing of the tone run |
+| `layout/` | the gdstk script of the integrator core (capacitor array, transistors, channel) and its picture |
+| `crossings/` | the configuration of the crossing corners, outside `signoff/`, and the script of `make crossings` |
+| `model/` | the signature arithmetic, an ideal modulator, its offsets and the `offset_mc` command |
+| `signoff/` | the configurations of the analyzer and of the drawn core, the locked limits and the open items |
 | `tests/` | Python tests and planted faults |
 | `doc/` | design review and design notes |
 
 ## Run times
 
-Wall time of one ngspice thread for each run, read from a whole `signoff run` made before the CI run, with eight runs at a time on eight cores.
+Wall time of one ngspice thread for each run, read from the run folders of the whole `signoff run` above, with eight runs at a time on eight cores and the extracted core.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| tone (590 clocks) | 637 s | 616 s | 670 s | 681 s |
-| zero (590 clocks) | 636 s | 622 s | 688 s | 688 s |
-| settle (two runs, reltol 1e-5 and 5e-6) | | 64 s | | |
-| power (40 clocks) | 43 s | | | |
-| startup (40 us) | 19 s | 17 s | 20 s | 30 s |
+| tone (590 clocks) | 723 s | 664 s | 767 s | 774 s |
+| tone_225 (590 clocks) | 720 s | | | 777 s |
+| zero (590 clocks) | 716 s | 696 s | 791 s | 761 s |
+| settle (two runs, reltol 1e-5 and 5e-6) | | 71 s | | |
+| dac_step (two runs, reltol 1e-5 and 5e-6) | 61 s | 59 s | 63 s | 61 s |
+| power (40 clocks) | 45 s | | | |
+| offset_mc (one seed) | 24 s | | | |
 
-The tone at tt alone took 8 min 57 s of CPU time (`sizing/rundeck.py benches/tone.sp --corner tt`). The whole `signoff run` took 12 min 10 s of wall time and 93 min of CPU time. The whole of `.ci/run` in a clean clone with an empty HOME took 11 min 50 s of wall time and 88 min of CPU time, and ended in SIGNOFF OPEN with every open item listed in `signoff/pending`.
+That run of `signoff/iron_sieve.toml` took 26 min 53 s of wall time and 141 min of CPU time, because its ten long runs do not fit in one wave on eight cores. On a machine of two cores the same work would take about 70 minutes, and on one that also runs twice as slow it would pass the 120 minutes that CI is given. The CPU time of `tone` was not halved. Its time goes to device evaluation over 280,000 timepoints, since ngspice lowers trtol from 7 to 1 in a deck with XSPICE devices, and the one setting found that halves it (trtol 7 from the window start, 2.3 times faster on the schematic) made the comparator decide against the sign of its input (`doc/design_notes.rst`, Run time of the long benches). The long decks now use the KLU solver: `tone` at tt on the extracted core took 588 s of CPU time with the default solver and 469 s with KLU, a ratio of 0.80, measured side by side in one session on this machine with `/usr/bin/time` around `signoff sim`, with the same signatures.
