@@ -101,3 +101,5 @@ Wall time of one ngspice thread for each run, read from the run folders of the w
 | offset_mc (one seed) | 24 s | | | |
 
 That run of `signoff/iron_sieve.toml` took 26 min 53 s of wall time and 141 min of CPU time, because its ten long runs do not fit in one wave on eight cores. On a machine of two cores the same work would take about 70 minutes, and on one that also runs twice as slow it would pass the 120 minutes that CI is given. The CPU time of `tone` was not halved. Its time goes to device evaluation over 280,000 timepoints, since ngspice lowers trtol from 7 to 1 in a deck with XSPICE devices, and the one setting found that halves it (trtol 7 from the window start, 2.3 times faster on the schematic) made the comparator decide against the sign of its input (`doc/design_notes.rst`, Run time of the long benches). The long decks now use the KLU solver: `tone` at tt on the extracted core took 588 s of CPU time with the default solver and 469 s with KLU, a ratio of 0.80, measured side by side in one session on this machine with `/usr/bin/time` around `signoff sim`, with the same signatures.
+
+The whole of `.ci/run` in a clean clone with an empty HOME, with KLU in the long decks, took 21 min 11 s of wall time and 110 min of CPU time on this machine, and ended in SIGNOFF OPEN for `signoff/iron_sieve.toml`, every open item listed in `signoff/pending`, and SIGNOFF PASS for `signoff/sieve_core.toml`.
