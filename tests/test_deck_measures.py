@@ -1,28 +1,9 @@
 import math
 import re
-import shutil
-import subprocess
 
 import pytest
 
-from conftest import ROOT
-
-NGSPICE = shutil.which("ngspice")
-
-
-def run_case(tmp_path, case, params, edit=None, measure="measure_settle.spice"):
-    if NGSPICE is None:
-        raise RuntimeError("ngspice is not on PATH")
-    text = (ROOT / "tests" / "cases" / case).read_text()
-    text = text.replace("MEASURE", str(ROOT / "benches" / "include" / measure))
-    if edit:
-        text = re.sub(edit[0], edit[1], text, flags=re.MULTILINE)
-    (tmp_path / case).write_text(text)
-    (tmp_path / "params.spice").write_text("".join(f".param {k}={v}\n" for k, v in params.items()))
-    done = subprocess.run([NGSPICE, "-b", case], cwd=tmp_path, capture_output=True, text=True,
-                          timeout=120)
-    return done.stdout + done.stderr
-
+from conftest import run_case
 
 def settle_ns(log):
     match = re.search(r"^settle_ns = (\S+)$", log, re.MULTILINE)

@@ -1,32 +1,19 @@
 import re
-import shutil
-import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import run_case
 
-NGSPICE = shutil.which("ngspice")
 TCLK = 1 / 1.152e6
 CASE = "signatures_synthetic.sp"
 
 
 def run_bus(tmp_path, in_phase, quadrature, share=0.5, done_clock=589, edit=None):
-    if NGSPICE is None:
-        raise RuntimeError("ngspice is not on PATH")
-    text = (ROOT / "tests" / "cases" / CASE).read_text()
-    text = text.replace("MEASURE", str(ROOT / "benches" / "include" / "read_signatures.spice"))
-    if edit:
-        text = re.sub(edit[0], edit[1], text, flags=re.MULTILINE)
-    (tmp_path / CASE).write_text(text)
     params = {"share": share, "done_at": done_clock * TCLK}
     for bit in range(18):
         params[f"i{bit}"] = (in_phase >> bit) & 1
         params[f"q{bit}"] = (quadrature >> bit) & 1
-    (tmp_path / "params.spice").write_text("".join(f".param {k}={v}\n" for k, v in params.items()))
-    done = subprocess.run([NGSPICE, "-b", CASE], cwd=tmp_path, capture_output=True, text=True,
-                          timeout=120)
-    return done.stdout + done.stderr
+    return run_case(tmp_path, CASE, params, edit=edit, measure="read_signatures.spice")
 
 
 def figure(log, name):
