@@ -22,6 +22,7 @@ foreach phase 1 2
   let diff_deg = 180/pi*cph(loop_diff)
   let common_db = db(loop_common)
   let common_deg = 180/pi*cph(loop_common)
+  wrdata loop_gain_phi{$phase}.txt diff_db diff_deg
   let gain_low = amp_db[0]
   let fc = -1
   let phase_at = -1000

@@ -1,0 +1,174 @@
+import math
+
+import pytest
+
+from model import agreement, harmonics, modulator, parameters, signatures
+
+
+def test_linear_settling_known_answer():
+    circuit = modulator.Circuit(tau_ns=20.0, phase_ns=100.0, slew_v_per_ns=1.0, step_v=0.25)
+    # 0.1 step is 25 mV, under slew x tau = 20 V... of linear range, so exp(-5) is left
+    assert circuit.settled(0.1) == pytest.approx(0.1 * (1 - math.exp(-5.0)))
+    assert circuit.settled(-0.1) == pytest.approx(-0.1 * (1 - math.exp(-5.0)))
+
+
+def test_slewing_known_answer():
+    # 1 V at 0.01 V/ns with tau 10 ns: linear below 0.1 V, slewing 90 ns, then 10 ns of tail
+    circuit = modulator.Circuit(tau_ns=10.0, phase_ns=100.0, slew_v_per_ns=0.01, step_v=1.0)
+    assert circuit.settled(1.0) == pytest.approx(1.0 - 0.1 * math.exp(-1.0))
+    # a step that slews through the whole phase moves only slew x phase
+    assert circuit.settled(-3.0) == pytest.approx(-1.0)
+
+
+def test_leak_known_answer():
+    # beta 0.5 and A = 1000 lose (1 - 0.5) / (0.5 x 1000) of the state each transfer
+    assert parameters.leak(1000.0, 0.5) == pytest.approx(1e-3)
+    circuit = modulator.Circuit(leak=1e-3)
+    assert circuit.step(2.0, 0.0) == pytest.approx(1.998)
+    with pytest.raises(ValueError):
+        parameters.leak(0.5, 0.5)
+
+
+def block_figures(**changes):
+    figures = {"ota_gain": 1500.0, "feedback_phi2": 0.55, "tau_ns": 18.0, "slew_v_per_us": 60.0,
+               "phi2_ns": 420.0, "ota_offset_v": 0.0, "comparator_offset_v": 0.0,
+               "noise_phi2_vrms": 2e-4, "ktc_phi1_vrms": 1e-4}
+    figures.update(changes)
+    return figures
+
+
+def test_circuit_from_block_figures():
+    circuit = parameters.circuit(block_figures(ota_offset_v=0.02))
+    assert circuit.leak == pytest.approx(0.45 / (0.55 * 1500.0))
+    assert circuit.offset == pytest.approx(0.0625)
+    assert circuit.noise == pytest.approx(math.hypot(2e-4, 1e-4) / (0.8 / 3))
+    assert circuit.slew_v_per_ns == pytest.approx(0.06)
+    assert parameters.circuit(block_figures(), noise=False).noise == 0.0
+
+
+@pytest.mark.parametrize("figures", [
+    {k: v for k, v in block_figures().items() if k != "tau_ns"},
+    block_figures(ota_gain=float("nan")),
+    block_figures(noise_phi2_vrms=-1.0),
+])
+def test_missing_or_garbled_block_figures_refused(figures):
+    with pytest.raises(ValueError):
+        parameters.circuit(figures)
+
+
+def test_noise_is_seeded():
+    first = modulator.Circuit(noise=0.1, seed=3)
+    second = modulator.Circuit(noise=0.1, seed=3)
+    assert [first.step(0.0, 0.0) for _ in range(5)] == [second.step(0.0, 0.0) for _ in range(5)]
+    assert modulator.Circuit(noise=0.1, seed=4).step(0.0, 0.0) != modulator.Circuit(noise=0.1, seed=3).step(0.0, 0.0)
+
+
+@pytest.mark.parametrize("values,expected", [([1.0, -3.0, 2.0], -3.0), ([-3.0, 1.0, 4.0], 4.0),
+                                             ([4.0, -3.0], 4.0)])
+def test_worst_keeps_sign_in_either_order(values, expected):
+    assert harmonics.worst(values) == expected
+    assert harmonics.worst(reversed(values)) == expected
+
+
+@pytest.mark.parametrize("values", [[], [1.0, float("nan")]])
+def test_worst_refuses_nothing_or_nan(values):
+    with pytest.raises(ValueError):
+        harmonics.worst(values)
+
+
+def test_third_harmonic_recovered_and_lost_to_leak():
+    ideal = harmonics.third_harmonic_error(modulator.IDEAL, 0.5, -40.0, 0.5, 1.9, 256)
+    # 176 counts with at most 4 counts of quantization in each signature
+    assert abs(ideal) < 3.3
+    # an OTA of about 30 dB loses the harmonic's amplitude to the leak
+    leaky = modulator.Circuit(leak=0.05)
+    assert abs(harmonics.third_harmonic_error(leaky, 0.5, -40.0, 0.5, 1.9, 256)) > 10.0
+
+
+def test_model_restarted_at_its_own_states_agrees():
+    def signal(n):
+        return modulator.tone(n, 0.0, {1: (0.5, 0.6)})
+    circuit = modulator.Circuit(leak=1e-3)
+    half = 144
+    first, middle_state = modulator.segment(signal, 1, 2, False, 0, half, 0.3, circuit)
+    second, end_state = modulator.segment(signal, 1, 2, False, half, 2 * half, middle_state, circuit)
+
+    def residue(state):
+        return state - circuit.bit(state)
+
+    transistor = agreement.continuous(first + second, residue(0.3), residue(middle_state), residue(end_state))
+    model = agreement.restarted(signal, 1, 2, False, (0.3, circuit.bit(0.3)),
+                                (middle_state, circuit.bit(middle_state)), circuit)
+    assert agreement.differences(model, transistor) == (0, pytest.approx(0.0, abs=1e-9))
+
+
+def slipped_pair():
+    """An ideal run whose state at the middle lies near the threshold, and the same run kicked
+    across it there, as noise of a few hundredths of a step would do."""
+    def signal(n):
+        return modulator.tone(n, 0.0, {1: (0.5, 0.6)})
+    half = 144
+    ideal = modulator.IDEAL
+    for tenth in range(-9, 10):
+        start = tenth / 10.0
+        before, state = modulator.segment(signal, 1, 2, False, 0, half - 1, start, ideal)
+        last, middle = modulator.segment(signal, 1, 2, False, half - 1, half, state, ideal)
+        if abs(middle) < 0.05:
+            break
+    else:
+        raise AssertionError("no run passes the middle near the threshold")
+    runs = []
+    for middle_state in (middle, -middle - math.copysign(0.01, middle)):
+        bit = ideal.bit(middle_state)
+        second, end = modulator.segment(signal, 1, 2, False, half, 2 * half, middle_state, ideal)
+        runs.append(agreement.continuous(before + bit + second, modulator.residue(start),
+                                         modulator.residue(middle_state), modulator.residue(end)))
+    return runs
+
+
+def test_one_slip_across_the_middle():
+    steady, slipped = slipped_pair()
+    raw, exact = agreement.differences(slipped, steady)
+    assert abs(raw) == 4
+    assert abs(exact) < 0.5
+
+
+def test_garbled_residue_refused():
+    steady, _ = slipped_pair()
+    with pytest.raises(ValueError):
+        agreement.differences(steady._replace(first_end=float("nan")), steady)
+
+
+def worst_fundamental_error(level_dbc, periods_3):
+    """A1 error over a grid of tone phases and starting states, M = 2."""
+    errors = []
+    for degrees in range(0, 360, 9):
+        for phase_3 in (0.0, 2.0):
+            for start in (-0.9, 0.3, 0.9):
+                harmonics_in = {1: (0.5, math.radians(degrees))}
+                if level_dbc is not None:
+                    harmonics_in[3] = (0.5 * harmonics.dbc(level_dbc), phase_3)
+
+                def signal(n):
+                    return modulator.tone(n, 0.0, harmonics_in)
+                i11, state, _ = modulator.window(signal, 1, 2, False, state=start)
+                i21, state, _ = modulator.window(signal, 1, 2, True, state=state)
+                if level_dbc is not None:
+                    i13, state, _ = modulator.window(signal, 3, periods_3, False, state=state)
+                    i23, state, _ = modulator.window(signal, 3, periods_3, True, state=state)
+                    i11, i21 = signatures.fundamental_without_leak(i11, i21, i13, i23, 2, periods_3)
+                errors.append(signatures.error_pct(signatures.amplitude(i11, i21, 2), 0.5))
+                if level_dbc is None:
+                    break
+    return harmonics.worst(errors)
+
+
+def test_fundamental_at_worst_alignment_without_third_harmonic():
+    # 4 counts in each of two signatures of 137.5 is 4.1% at 45 degrees
+    worst = worst_fundamental_error(None, 0)
+    assert 1.0 < abs(worst) < 4.2
+
+
+def test_fundamental_at_worst_alignment_with_third_harmonic():
+    # -20 dBc, k = 3 over 8M periods adds at most 4/3 count / 8 to each corrected signature
+    assert abs(worst_fundamental_error(-20.0, 16)) < 5.0
