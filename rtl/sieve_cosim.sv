@@ -19,21 +19,24 @@ module sieve_cosim (
     end
 
     logic chop, busy, done, error;
-    logic signed [17:0] signature_i, signature_q;
+    logic signed [17:0] signature_i, signature_q, readout;
 
     sieve_sequencer sequencer (
         .clk         (in_bits[3]),
         .rst_n       (in_bits[2]),
         .start       (in_bits[1]),
+        .sweep       (1'b0),
         .d           (in_bits[0]),
         .harmonic    (harmonic),
         .periods     (periods),
+        .address     (4'd0),
         .chop        (chop),
         .busy        (busy),
         .done        (done),
         .error       (error),
         .signature_i (signature_i),
-        .signature_q (signature_q)
+        .signature_q (signature_q),
+        .readout     (readout)
     );
 
     assign out_bits = {chop, busy, done, error, done ? signature_q : signature_i};
