@@ -1,5 +1,7 @@
 IVERILOG ?= iverilog
+PYTHON ?= python3
 OUT := ../build/rtl
+TABLE := $(OUT)/sequencer_table.txt
 
 all: $(OUT)/sieve_cosim.vvp
 
@@ -12,8 +14,15 @@ clean:
 
 .PHONY: all clean
 
-bench: $(OUT)/tb_sieve_sequencer.vvp
-	vvp -n $<
+# signatures of the bench's cases from the Python model
+table: $(TABLE)
+
+$(TABLE): ../model/sequencer_table.py ../model/modulator.py ../model/signatures.py ../tests/cases/sequencer_cases.toml
+	mkdir -p $(OUT)
+	cd .. && $(PYTHON) model/sequencer_table.py tests/cases/sequencer_cases.toml build/rtl/sequencer_table.txt
+
+bench: $(OUT)/tb_sieve_sequencer.vvp $(TABLE)
+	vvp -n $< +table=$(TABLE)
 
 $(OUT)/tb_sieve_sequencer.vvp: sieve_sequencer.sv tb/tb_sieve_sequencer.sv
 	mkdir -p $(OUT)
@@ -26,4 +35,4 @@ $(OUT)/tb_sieve_sequencer_reset.vvp: sieve_sequencer.sv tb/tb_sieve_sequencer_re
 	mkdir -p $(OUT)
 	$(IVERILOG) -g2012 -o $@ sieve_sequencer.sv tb/tb_sieve_sequencer_reset.sv
 
-.PHONY: bench reset
+.PHONY: table bench reset
