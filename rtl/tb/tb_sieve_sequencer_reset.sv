@@ -3,12 +3,14 @@
 module tb_sieve_sequencer_reset;
 
     localparam real PERIOD = 868.0556;
+    localparam int  ADDRESSES = 16;
 
-    logic clk = 1'b0, rst_n = 1'b1, start = 1'b0, d = 1'b0;
+    logic clk = 1'b0, rst_n = 1'b1, start = 1'b0, sweep = 1'b0, d = 1'b0;
     logic [2:0] harmonic = 3'd1;
     logic [9:0] periods = 10'd2;
+    logic [3:0] address = 4'd0;
     logic chop, busy, done, error;
-    logic signed [17:0] signature_i, signature_q;
+    logic signed [17:0] signature_i, signature_q, readout;
 
     sieve_sequencer dut (.*);
 
@@ -20,31 +22,94 @@ module tb_sieve_sequencer_reset;
 
     task automatic check_known(input string when);
         checks++;
-        if ((^{chop, busy, done, error, signature_i, signature_q}) === 1'bx) begin
+        if ((^{chop, busy, done, error, signature_i, signature_q, readout}) === 1'bx) begin
             unknown++;
-            $display("unknown output %s at %0t: %b %b %b %b %h %h", when, $time, chop, busy, done, error, signature_i, signature_q);
+            $display("unknown output %s, address %0d, at %0t: chop %b busy %b done %b error %b i %h q %h readout %h",
+                     when, address, $time, chop, busy, done, error, signature_i, signature_q, readout);
         end
     endtask
 
-    // random bits and settings, reset at random times, including mid-window
+    // random bits from the modulator
     always @(posedge clk) d <= $random(seed);
 
-    initial begin
-        #(PERIOD * 0.3) rst_n = 1'b0;
-        #1 check_known("in the first reset");
-        #(PERIOD * 2) rst_n = 1'b1;
-        for (int round = 0; round < 40; round++) begin
-            harmonic = $urandom(seed) % 6;
-            periods = 2 * ($urandom(seed) % 3 + 1);
-            @(negedge clk) #2 start = 1'b1;
-            @(negedge clk) #2 start = 1'b0;
-            repeat ($urandom(seed) % 900) @(negedge clk);
-            #($urandom(seed) % 800) rst_n = 1'b0;
-            #1 check_known("during reset");
-            @(negedge clk) #1 check_known("on a clock edge in reset");
-            #(PERIOD / 3) rst_n = 1'b1;
-            @(negedge clk) #1 check_known("after reset");
+    // the sequencer's sample count
+    integer clocks = 0;
+    always @(negedge clk or negedge rst_n)
+        if (!rst_n) clocks <= 0;
+        else clocks <= clocks + 1;
+
+    // start seen on count 0 when aligned, so the windows begin on that clock
+    task automatic launch(input logic aligned, input logic sweep_mode, input logic [2:0] k, input logic [9:0] m);
+        sweep = sweep_mode;
+        harmonic = k;
+        periods = m;
+        @(negedge clk) #2;
+        while (aligned && clocks % 144 != 0) @(negedge clk) #2;
+        start = 1'b1;
+        @(negedge clk) #2 start = 1'b0;
+    endtask
+
+    // reset, then every output at every readout address
+    task automatic reset_now(input string when);
+        integer earlier;
+        earlier = unknown;
+        rst_n = 1'b0;
+        #1 check_known({when, ", in reset"});
+        @(negedge clk) #1 check_known({when, ", clock edge in reset"});
+        #(PERIOD / 3) rst_n = 1'b1;
+        for (int a = 0; a < ADDRESSES; a++) begin
+            address = a[3:0];
+            @(negedge clk) #1 check_known({when, ", after reset"});
         end
+        address = 4'd0;
+        $display("reset %s: %0d unknown", when, unknown - earlier);
+    endtask
+
+    initial begin
+        // power-up, nothing defined yet
+        #(PERIOD * 0.3) reset_now("at power-up");
+
+        // idle after a finished measurement
+        launch(1'b1, 1'b0, 3'd1, 10'd2);
+        wait (done);
+        repeat (10) @(negedge clk);
+        #5 reset_now("when idle");
+
+        // waiting for count 0, from a start seen on count 51
+        while (clocks % 144 != 50) @(negedge clk) #2;
+        launch(1'b0, 1'b0, 3'd3, 10'd2);
+        repeat (20) @(negedge clk);
+        #5 reset_now("while armed");
+
+        // single measurement, in the quadrature window
+        launch(1'b1, 1'b0, 3'd2, 10'd4);
+        repeat (700) @(negedge clk);
+        #5 reset_now("mid window");
+
+        // sweep, in the windows of k = 2
+        launch(1'b1, 1'b1, 3'd0, 10'd2);
+        repeat (1400) @(negedge clk);
+        #5 reset_now("mid sweep");
+
+        // sweep, after its last sample is launched and before done
+        launch(1'b1, 1'b1, 3'd0, 10'd2);
+        repeat (2880) @(negedge clk);
+        if (!busy || done)
+            $display("sweep ended early: busy %b done %b", busy, done);
+        #5 reset_now("at the end of a sweep");
+
+        // reset that falls together with a clock edge
+        launch(1'b1, 1'b1, 3'd0, 10'd4);
+        repeat (2000) @(negedge clk);
+        reset_now("on a clock edge, mid sweep");
+
+        // random settings, reset at random times
+        for (int round = 0; round < 30; round++) begin
+            launch($urandom(seed) % 2, $urandom(seed) % 2, $urandom(seed) % 8, 2 * ($urandom(seed) % 3 + 1));
+            repeat ($urandom(seed) % 3000) @(negedge clk);
+            #($urandom(seed) % 800) reset_now($sformatf("in random round %0d", round));
+        end
+
         $display("reset test: %0d checks, %0d unknown", checks, unknown);
         $display("unknown_outputs = %0d", unknown);
         $finish;
