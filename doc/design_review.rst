@@ -104,9 +104,10 @@ Cases from the second reading
        in-phase and quadrature window begins at its count 0, and the quadrature window follows
        the in-phase window without a gap because the counting pipeline carries each sample's
        window.
-     - The sequencer bench (row sequencer_bench) runs k = 1 and then k = 3 started some periods
-       and 24 clocks later on a tone with A3 at phase 0, and checks I13 at +c A3, with the tone
-       phase tied to the reset count as on chip.
+     - The sequencer bench (row sequencer_bench) runs k = 1 and then k = 3 with start on count
+       24, on a tone with A3 at phase 0 tied to the reset count as on chip, and both must match
+       the model exactly. ``tests/test_sequencer_table.py`` holds the model's I13 of that case
+       within 4 counts of +c A3.
    * - C2
      - The tone row at one tone phase passes a gain error that breaks 5% at other phases, since
        quantization alone can take 4.1% at 45 degrees.

@@ -77,14 +77,14 @@ The project needs ngspice 45 with XSPICE and its Icarus co-simulation (`ivlng`),
 |---|---|
 | `cells/` | one SPICE subcircuit a block, sized from the tables, and the analyzer top `sieve_analyzer` included by the benches |
 | `sizing/` | gm/ID, Ron and gate delay tables generated with ngspice, and their look-ups |
-| `rtl/` | the sequencer, its d_cosim wrapper and its Icarus testbench |
+| `rtl/` | the sequencer, its d_cosim wrapper, its self-checking testbench and its reset test |
 | `benches/` | plain ngspice decks, one a bench, and the post-processing of the tone run |
 | `layout/` | the gdstk script of the integrator core (capacitor array, transistors, channel) and its picture |
 | `crossings/` | the configuration of the crossing corners, outside `signoff/`, and the script of `make crossings` |
 | `model/` | the signature arithmetic, an ideal modulator, its offsets and the `offset_mc` command |
 | `signoff/` | the configurations of the analyzer and of the drawn core, the locked limits and the open items |
 | `tests/` | Python tests and planted faults |
-| `doc/` | design review and design notes |
+| `doc/` | design review, design notes and the sequencer's reference |
 
 ## Run times
 
