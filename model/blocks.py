@@ -56,11 +56,11 @@ def deck(template, header, netlist):
     return "\n".join([title, f".include {header}", *cells, body])
 
 
-def simulate(name, text, folder):
+def simulate(name, text, folder, timeout=1200):
     path = folder / f"{name}.sp"
     path.write_text(text)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                          timeout=1200)
+                          timeout=timeout)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     errors = [line for line in log.splitlines() if line.lstrip().lower().startswith("error")]

@@ -172,3 +172,11 @@ def test_fundamental_at_worst_alignment_without_third_harmonic():
 def test_fundamental_at_worst_alignment_with_third_harmonic():
     # -20 dBc, k = 3 over 8M periods adds at most 4/3 count / 8 to each corrected signature
     assert abs(worst_fundamental_error(-20.0, 16)) < 5.0
+
+
+def test_hd3_figures_of_the_ideal_modulator():
+    from model import hd3
+    figures = hd3.figures(modulator.IDEAL)
+    assert abs(figures["a3_error_pct"]) < 3.3
+    assert abs(figures["a3_deep_error_pct"]) < 5.0
+    assert abs(figures["a1_corrected_error_pct"]) < 5.0

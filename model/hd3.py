@@ -1,0 +1,47 @@
+"""Third harmonic of a 0.5 Vref tone recovered by the model, fed by the corner's block benches."""
+
+import math
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from model import blocks, harmonics, parameters  # noqa: E402
+
+FUNDAMENTAL = 0.5
+
+# tone phases (degrees of A1, A3) spread so that no quantizer residue pattern repeats; the
+# worst of them is the figure
+PHASES = ((30.0, 110.0), (75.0, 200.0), (160.0, 315.0), (250.0, 45.0), (305.0, 250.0))
+
+
+def figures(circuit):
+    def worst_over_phases(function, *args):
+        return harmonics.worst(function(circuit, FUNDAMENTAL, *args[:1], math.radians(phase_1),
+                                        math.radians(phase_3), *args[1:])
+                               for phase_1, phase_3 in PHASES)
+
+    return {
+        "a3_error_pct": worst_over_phases(harmonics.third_harmonic_error, -40.0, 256),
+        "a3_deep_error_pct": worst_over_phases(harmonics.third_harmonic_error, -50.0, 512),
+        # k = 3 over 8M periods when it corrects the fundamental at M = 2
+        "a1_corrected_error_pct": worst_over_phases(harmonics.fundamental_error, -40.0, 2, 16),
+    }
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    block_figures = blocks.parameters(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    circuit = parameters.circuit(block_figures, noise=True, seed=1)
+    for name in parameters.NEEDED:
+        print(f"{name} = {block_figures[name]:.6g}")
+    for name, value in figures(circuit).items():
+        print(f"{name} = {value:.4f}")
+    print(f"leak = {circuit.leak:.4e}")
+    print(f"noise_steps = {circuit.noise:.4e}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
