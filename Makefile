@@ -18,6 +18,9 @@ $(LAYOUT): $(filter-out layout/plot.py,$(wildcard layout/*.py))
 	$(PYTHON) layout/sieve_core.py $@
 
 plots: doc/plots/sieve_core_layout.png
+	signoff sim signoff/iron_sieve.toml hd3 --corner tt --out build/plots/hd3
+	signoff sim signoff/iron_sieve.toml ota_loop --corner tt --out build/plots/ota_loop
+	$(PYTHON) model/plots.py build/plots/hd3/spec/hd3/tt/command.log build/plots/ota_loop/spec/ota_loop/tt doc/plots
 
 doc/plots/sieve_core_layout.png: $(LAYOUT) layout/plot.py
 	$(PYTHON) layout/plot.py $< $@

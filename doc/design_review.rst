@@ -61,12 +61,19 @@ Findings on the plan
        count.
      - high
      - The model starts each half window from the transistor run's integrator state and bit.
-     - open: the agree bench comes with the model.
+     - ``agree`` (rows model_agreement_i11 and model_agreement_i21) at every corner on the tone
+       at 30 degrees, and ``agree_225`` (rows model_agreement_225_i11 and _i21) at tt and ff_cold
+       on the tone at 225 degrees. ``tests/test_model.py`` makes a pair of bitstreams with one
+       slip across the middle and reads 4 counts raw and 0.04 count corrected.
    * - R7
      - The A3/3 correction adds the quantization error of the k = 3 signatures at M = 2.
      - medium
      - k = 3 is measured over at least 8M periods when it corrects k = 1.
-     - open: synthetic bitstreams at the worst alignment come with the model.
+     - ``tests/test_model.py``: ideal-modulator bitstreams at M = 2 over a grid of tone phases
+       and starting states. The worst A1 error on the grid is 3.7% without a third harmonic (the
+       test holds it between 3% and 4.2%) and 2.9% with one at -20 dBc corrected by k = 3 over
+       16 periods (held under 5%). ``hd3`` prints the A1 error of the
+       -40 dBc tone so corrected at every corner.
    * - R8
      - The long benches and faults on long rows would take CI near an hour.
      - medium

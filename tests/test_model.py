@@ -139,39 +139,36 @@ def test_garbled_residue_refused():
         agreement.differences(steady._replace(first_end=float("nan")), steady)
 
 
-def worst_fundamental_error(level_dbc, periods_3):
-    """A1 error over a grid of tone phases and starting states, M = 2."""
-    errors = []
-    for degrees in range(0, 360, 9):
-        for phase_3 in (0.0, 2.0):
-            for start in (-0.9, 0.3, 0.9):
-                harmonics_in = {1: (0.5, math.radians(degrees))}
-                if level_dbc is not None:
-                    harmonics_in[3] = (0.5 * harmonics.dbc(level_dbc), phase_3)
+def fundamental_error(degrees, start, level_dbc=None, phase_3=0.0, periods_3=16):
+    """A1 error at M = 2 from the ideal modulator begun at a given state."""
+    harmonics_in = {1: (0.5, math.radians(degrees))}
+    if level_dbc is not None:
+        harmonics_in[3] = (0.5 * harmonics.dbc(level_dbc), math.radians(phase_3))
 
-                def signal(n):
-                    return modulator.tone(n, 0.0, harmonics_in)
-                i11, state, _ = modulator.window(signal, 1, 2, False, state=start)
-                i21, state, _ = modulator.window(signal, 1, 2, True, state=state)
-                if level_dbc is not None:
-                    i13, state, _ = modulator.window(signal, 3, periods_3, False, state=state)
-                    i23, state, _ = modulator.window(signal, 3, periods_3, True, state=state)
-                    i11, i21 = signatures.fundamental_without_leak(i11, i21, i13, i23, 2, periods_3)
-                errors.append(signatures.error_pct(signatures.amplitude(i11, i21, 2), 0.5))
-                if level_dbc is None:
-                    break
-    return harmonics.worst(errors)
+    def signal(n):
+        return modulator.tone(n, 0.0, harmonics_in)
+    i11, state, _ = modulator.window(signal, 1, 2, False, state=start)
+    i21, state, _ = modulator.window(signal, 1, 2, True, state=state)
+    if level_dbc is not None:
+        i13, state, _ = modulator.window(signal, 3, periods_3, False, state=state)
+        i23, state, _ = modulator.window(signal, 3, periods_3, True, state=state)
+        i11, i21 = signatures.fundamental_without_leak(i11, i21, i13, i23, 2, periods_3)
+    return signatures.error_pct(signatures.amplitude(i11, i21, 2), 0.5)
 
 
 def test_fundamental_at_worst_alignment_without_third_harmonic():
-    # 4 counts in each of two signatures of 137.5 is 4.1% at 45 degrees
-    worst = worst_fundamental_error(None, 0)
-    assert 1.0 < abs(worst) < 4.2
+    # 4 counts in each of two signatures of 137.5 is 4.1% at 45 degrees; this grid finds 3.7%
+    worst = harmonics.worst(fundamental_error(degrees, start / 10.0)
+                            for degrees in range(0, 360, 3) for start in range(-10, 11))
+    assert 3.0 < abs(worst) < 4.2
 
 
 def test_fundamental_at_worst_alignment_with_third_harmonic():
     # -20 dBc, k = 3 over 8M periods adds at most 4/3 count / 8 to each corrected signature
-    assert abs(worst_fundamental_error(-20.0, 16)) < 5.0
+    worst = harmonics.worst(fundamental_error(degrees, start / 10.0, -20.0, phase_3)
+                            for degrees in range(0, 360, 9) for start in (-9, -3, 3, 9)
+                            for phase_3 in (0, 90, 180, 270))
+    assert 1.0 < abs(worst) < 5.0
 
 
 def test_hd3_figures_of_the_ideal_modulator():
