@@ -143,3 +143,48 @@ carries in proportion, so the step per bit against the drawn ratio Cdac/Cf reads
 percentage point lower on the extracted core (-0.67% at tt, whole ``signoff run`` of
 ``signoff/iron_sieve.toml``) than on the schematic (-0.16%). Cf scales the integrator swing
 only, and the signatures follow Cs/Cdac.
+
+Bit readout at the window boundaries
+------------------------------------
+
+The first version of the boundary readout in the tone decks took the bit as valid only when D
+read at or above 0 V. D low sits a fraction of a millivolt below ground, so every -1 bit printed
+as 0, and the model restarted from those boundaries fed back no DAC packet in its first sample.
+The first ``agree`` trial at tt on the extracted core then read 2 counts on both signatures. The
+readout now starts from a sentinel of -100 V and accepts any level above -50 V, and
+``tests/test_read_boundaries.py`` reads both bit values and a missing D from a synthetic deck.
+With the bits read correctly the model agrees with the transistors to 0 counts at tt
+(``signoff sim`` of ``agree``), with a residue-corrected difference of 0.04 count.
+
+Model parameters from the block benches
+---------------------------------------
+
+``model/blocks.py`` runs four short decks of the held core at the corner (loaded gain and
+feedback factor, a full-scale step, the phi2 ``.noise``, the OTA offset) and the comparator
+bench. At tt on the extracted core (``signoff sim`` of ``hd3``) the loaded OTA gain is 1723 and
+the feedback factor in phi2 is 0.477, 13% below the 6/11 of the capacitor units, because the
+summing node also carries about 160 fF of switch, wiring and OTA input capacitance. The leak
+(1 - beta)/(beta A) is then 6.4e-4 a sample. The step settles with a time constant of 9.7 ns
+after slewing at 22.6 V/us, which leaves an error of about 1e-18 of a full-scale packet at the
+end of a 423 ns phi2. The output also jumps about half a step the wrong way when the phase
+opens, which the model leaves out, since it moves the slewing time by about 12 ns and the
+error stays far below a count.
+
+The noise is an estimate. ngspice has no periodic noise analysis, so the phi2 part comes from
+``.noise`` of the core held in phi2 (456 uV rms differential at the output, 100 Hz to 10 GHz)
+and the phi1 sample of the input is computed, not simulated, as kT(Cs + Cdac)/Cf^2 a side
+(107 uV at 27 C). A pin-level ``.noise`` of the phi1 sample was tried and abandoned because the
+reset of the DAC capacitors closes through VCM inside the core, out of the pins' reach. The sum
+is 1.8e-3 of a DAC step a sample, which moves no signature of M = 2.
+
+Fault that moves a model figure
+-------------------------------
+
+Offsets are removed by the half-window flip, so the planted model fault acts on the loaded gain.
+A width and length swapped on the lower device of the pmos cascode-gate pair (w = 1, l = 0.42
+for w = 0.42, l = 1) took the gain to 34.7 dB at tt (``ota_loop`` on a copy). Its leak of 1.5% a
+sample moves the worst third-harmonic error only to about -5% in the model, inside the 10% of
+the row, so that slip would pass unseen by the model's rows and is caught by ota_dc_gain alone.
+The planted fault instead joins the upper device's source to VDDA, which leaves VCP one
+gate-source voltage below the rail. The gain falls to 16 to 18 dB over the corners, the leak
+rises to 0.16 a sample and ``hd3`` reads -98.9% at tt.
