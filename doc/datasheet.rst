@@ -1,0 +1,190 @@
+iron-sieve sine-wave analyzer
+=============================
+
+iron-sieve measures an 8 kHz test tone on chip for the built-in self-test of an audio-band signal
+chain. It returns the DC level and the in-phase and quadrature signatures of the first four
+harmonics, from which the amplitude and phase of each harmonic follow by plain arithmetic. The
+fundamental of a 0.5 Vref tone is recovered within 5% in two tone periods a window. The IP
+contains one fully differential first-order switched-capacitor sigma-delta modulator on 1.8 V
+devices of SKY130, a StrongARM comparator, a non-overlapping clock generator, a cascode bias
+network fed by one current, and a SystemVerilog sequencer with up/down counters.
+
+The method is that of *A Low-power Technique for Extracting the Main Characteristics of an
+Analog Sine-wave Signal* (Ziabakhsh, Alavi Rad, Saberkari, Baradaran Shokouhi, 2008 IAJC-IJME
+International Conference), Section II.
+
+Operation
+---------
+
+The clock runs at 1.152 MHz, so a tone period holds N = 144 samples. The sampling switches
+multiply the input by a square wave of period N/k samples (in phase) or by the same wave delayed
+by N/(4k) samples (quadrature), and by -1 in the second half of the window. The counter adds
+each bit of the modulator with the sign of the half it falls in. Over an even number M of tone
+periods the signal adds in both halves and the modulator's own offset cancels. A measurement of
+one harmonic is an in-phase window followed by a quadrature window of the same M, each started
+at count 0 of a free-running sample counter, so the tone keeps its phase from window to window.
+
+With x = B + sum A_k sin(k w t + phi_k), g = Cs/Cdac = 1.5 and c = g M N (2/pi) / Vref:
+
+.. list-table::
+   :header-rows: 1
+
+   * - k
+     - Square-wave period (samples)
+     - Quadrature delay (samples)
+     - In-phase signature I1k
+     - Quadrature signature I2k
+   * - 0
+     - constant
+     - none
+     - g M N B / Vref
+     - g M N B / Vref (a second DC window)
+   * - 1
+     - 144
+     - 36
+     - c [A1 cos phi1 + (A3/3) cos phi3]
+     - c [-A1 sin phi1 + (A3/3) sin phi3]
+   * - 2
+     - 72
+     - 18
+     - c A2 cos phi2
+     - -c A2 sin phi2
+   * - 3
+     - 48
+     - 12
+     - c A3 cos phi3
+     - -c A3 sin phi3
+   * - 4
+     - 36
+     - 9
+     - c A4 cos phi4
+     - -c A4 sin phi4
+
+The amplitude is A_k = (pi/2) Vref sqrt(I1k^2 + I2k^2) / (g M N) and the phase is
+atan2(-I2k, I1k). The third harmonic leaks into the k = 1 signatures through the third harmonic
+of the square wave, so the fundamental is taken from I11 - (M1/M3) I13/3 and
+I21 + (M1/M3) I23/3, with k = 3 measured over M3 periods. ``model/signatures.py`` holds this
+arithmetic.
+
+Each signature carries at most 4 counts of quantization error (two half windows of at most 2).
+With the 0.5 Vref tone and M = 2 a signature reaches about 138 counts, so the worst amplitude
+error from quantization alone is 4.1%. The leak correction adds the error of the k = 3
+signatures scaled by M1/(3 M3). k = 3 is therefore measured over at least 8M periods whenever it
+corrects k = 1, which keeps the added error at 1/6 count. At M = 2 the 5% accuracy of the
+fundamental holds for a tone whose third harmonic is below the quantization bound, about
+-30 dBc (4 counts of I13 in 138). Longer windows lower the quantization error as 1/M.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function and operating value
+   * - VDDA, VSSA
+     - supply
+     - 1.62 V to 1.98 V, 0 V
+   * - INP, INN
+     - in
+     - tone around VCM, |B| + sum A_k at most 0.6 Vref differential
+   * - VREFP, VREFN
+     - in
+     - 1.25 V and 0.45 V (Vref = 0.8 V), from a low-impedance source
+   * - VCM
+     - in
+     - 0.85 V, common mode of the input, the DAC and the CMFB
+   * - IBIAS
+     - in
+     - 5 uA into the pin
+   * - CLK
+     - in
+     - 1.152 MHz, also the sequencer's clock (falling edge)
+   * - CHOP
+     - in
+     - polarity of the next sample, from the sequencer
+   * - D, DB
+     - out
+     - modulator bit to the sequencer
+
+Sequencer registers
+-------------------
+
+The sequencer (``rtl/sieve_sequencer.sv``) takes start, sweep, the harmonic k (0 to 4), M (even,
+2 to 512) and a readout address, and raises done once when its windows are finished. In a sweep
+it measures k = 0 to 4 in turn, ten windows back to back. In single mode it measures one k, and
+this mode serves the transistor benches. Settings outside the ranges raise error and count
+nothing, a start while busy is ignored, and reset clears every output. The stored signatures are
+signed 18-bit values, read out one clock after the address:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Signature
+     - Address
+     - Signature
+   * - 0
+     - I10
+     - 1
+     - I20
+   * - 2
+     - I11
+     - 3
+     - I21
+   * - 4
+     - I12
+     - 5
+     - I22
+   * - 6
+     - I13
+     - 7
+     - I23
+   * - 8
+     - I14
+     - 9
+     - I24
+
+Addresses 10 to 15 read 0. A measurement of one harmonic takes 2 M N + 1 clocks from a start on
+count 0 (0.5 ms at M = 2) and a sweep 10 M N + 1 clocks. ``doc/sequencer.rst`` gives the timing
+and the port list in full.
+
+Operating range
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - Supply VDDA
+     - 1.62 V to 1.98 V
+   * - Temperature
+     - -40 C to 125 C
+   * - Clock
+     - 1.152 MHz (N = 144 for an 8 kHz tone)
+   * - Input
+     - |B| + sum A_k at most 0.6 Vref, common mode VCM
+   * - Window length M
+     - even, 2 to 512 tone periods
+
+RESULTS
+
+Design choices
+--------------
+
+Every device is a 1.8 V device. The supply of the sensor interface is 1.62 V to 1.98 V, and the
+signals of the modulator fit in it: the integrator swings at most 0.25 V a side around 0.85 V,
+and the references sit 0.4 V either side of VCM. The 1.8 V devices offer low-threshold
+transistors, which keep the switches near VCM conducting at 1.62 V and -40 C and give the input
+pair its headroom, and their thinner oxide gives more gm and smaller switches for the same
+current. Thick-oxide devices would need a supply the block does not have and would be slower
+and larger for no gain in range.
+
+One modulator is shared in time by the in-phase and quadrature windows. The test tone is
+stationary while the self-test runs, so measuring the two signatures one after the other costs
+only time (0.5 ms a harmonic at M = 2). Two modulators would double the area and power of the
+analog part, and any gain mismatch between them would enter the amplitude and phase directly,
+while a single modulator gives both signatures the same gain and offset, which the arithmetic
+and the half-window flip then cancel.
