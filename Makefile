@@ -28,6 +28,9 @@ crossings: all
 zero_mismatch: all
 	$(PYTHON) model/zero_mismatch.py
 
+flow:
+	$(PYTHON) flow/run.py
+
 tone: all
 	signoff sim signoff/iron_sieve.toml tone --corner tt
 
@@ -43,4 +46,4 @@ check: test
 clean:
 	rm -rf build
 
-.PHONY: all tables rtl layout plots crossings zero_mismatch tone test check clean
+.PHONY: all tables rtl layout plots crossings zero_mismatch flow tone test check clean
