@@ -46,7 +46,19 @@ The figures below come from one whole `signoff run signoff/iron_sieve.toml` on t
 | Integrator step per bit against Cdac Vref / Cf (`dac_step`) | within 0.1% | -0.67% | -0.49% | -0.58% | -0.70% | core extracted |
 | Comparator hysteresis (`comparator`) | within 0.5 mV | 0 | 0 | 0 | 0 | schematic |
 
-The signatures of the 30 degree tone were I11 = 120 and I21 = -68 at tt, ss_hot and ss_cold and I21 = -64 at ff_cold, and those of the 225 degree tone I11 = -100 with I21 = 92 at tt and 96 at ff_cold. Over the 20 seeds of `offset_mc` (a later `signoff sim` of that bench) the OTA offset at the summing node was -10.3 mV to 3.8 mV and the comparator's -12.75 mV to 10.5 mV. The drawn core is 325 um by 86 um and passes DRC, LVS and extraction, with SIGNOFF PASS in `signoff/sieve_core.toml`. The step per bit misses its limit at every corner and stands in `signoff/pending` with the other open items, after three recorded attempts. The model of the modulator's errors and noise, its rows and the sequencer's OpenROAD flow are not built yet.
+The signatures of the 30 degree tone were I11 = 120 and I21 = -68 at tt, ss_hot and ss_cold and I21 = -64 at ff_cold, and those of the 225 degree tone I11 = -100 with I21 = 92 at tt and 96 at ff_cold. Over the 20 seeds of `offset_mc` (a later `signoff sim` of that bench) the OTA offset at the summing node was -10.3 mV to 3.8 mV and the comparator's -12.75 mV to 10.5 mV. The drawn core is 325 um by 86 um and passes DRC, LVS and extraction, with SIGNOFF PASS in `signoff/sieve_core.toml`. The step per bit misses its limit at every corner and stands in `signoff/pending` with the other open items, after three recorded attempts. The model of the modulator's errors and noise and its rows are not built yet.
+
+The sequencer (the first version, one harmonic a run) goes through the stock OpenROAD flow for sky130hd in the bench `sequencer_flow`, from synthesis to a routed and filled layout with its GDS. The flow repairs timing at a slow and a fast Liberty view of the kit together, and the slack below is read afterwards from the final layout with the flow's one OpenRCX extraction at both views and a 5% derate on early and late delays. The figures come from one `signoff sim` of that bench on this machine. The kit has no view at 125 C or 1.98 V, so `sky130_fd_sc_hd__ss_100C_1v60` and `sky130_fd_sc_hd__ff_n40C_1v95` stand in. Violations add the detailed router's remaining errors, the nets that break the antenna rule and the markers of the flow's KLayout DRC. The flow's LVS step is not run.
+
+| Figure (`sequencer_flow`) | Limit | Value |
+|---|---|---|
+| Routing, antenna and DRC violations (`violations`) | at most 0 | 0 |
+| Setup slack, slow view | at least 0 ns | 684.29 ns |
+| Hold slack, slow view (removal of rst_n included) | at least 0 ns | 0.319 ns |
+| Setup slack, fast view | at least 0 ns | 691.24 ns |
+| Hold slack, fast view (removal of rst_n included) | at least 0 ns | 0.097 ns |
+
+The clock is the 868.06 ns period of CLK, and every register takes its falling edge. Inputs and outputs are given 20% of the period, counted from the mean arrival of the clock tree, with a minimum of 0 ns. The worst hold path of the fast view runs from the input `periods` at that minimum.
 
 Outside CI, `make crossings` ran the blocks' shortest benches at four crossings of the specification's ranges on the schematic; only the step per bit missed there, and every figure is in `doc/crossings.rst`. `make zero_mismatch` records the transistor `zero` bench beside the model at two of the same seeds in `doc/zero_mismatch.rst`.
 
@@ -63,13 +75,14 @@ make layout         # build/gds/sieve_core.gds from layout/sieve_core.py
 make plots          # the layout picture for the documents
 make crossings      # the shortest benches at the crossings, written to doc/crossings.rst
 make zero_mismatch  # zero on transistors beside the model at two seeds, doc/zero_mismatch.rst
+make flow           # the sequencer through the OpenROAD flow in build/flow, and its figures
 ```
 
 `make tone` builds the sizing tables, the sequencer and the core's layout, runs the `tone` bench at tt on the extracted core (about eight minutes of one core) and prints `i11`, `i21`, `a1_error_pct`, `a1_phase_deg` and `a1_gain_error_pct`.
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and its Icarus co-simulation (`ivlng`), Icarus Verilog, Verilator for lint, Python 3.11 with pytest, gdstk and matplotlib, Magic and Netgen for the layout checks, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace. `signoff run` judges every row of `signoff/iron_sieve.toml` at its corners, and only its last line SIGNOFF PASS means signed off. A run that ends in SIGNOFF OPEN has every failing item listed in `signoff/pending`. `.ci/run` installs the Python and system packages it uses (pytest, gdstk, matplotlib, make, patch), builds everything from source and runs `make check`.
+The project needs ngspice 45 with XSPICE and its Icarus co-simulation (`ivlng`), Icarus Verilog, Verilator for lint, Python 3.11 with pytest, gdstk and matplotlib, Magic and Netgen for the layout checks, OpenROAD-flow-scripts under `$FLOW_HOME` (with Yosys, OpenROAD and KLayout) for the sequencer's flow, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace. `signoff run` judges every row of `signoff/iron_sieve.toml` at its corners, and only its last line SIGNOFF PASS means signed off. A run that ends in SIGNOFF OPEN has every failing item listed in `signoff/pending`. `.ci/run` installs the Python and system packages it uses (pytest, gdstk, matplotlib, make, patch), builds everything from source and runs `make check`.
 
 ## Layout of the repository
 
@@ -79,6 +92,7 @@ The project needs ngspice 45 with XSPICE and its Icarus co-simulation (`ivlng`),
 | `sizing/` | gm/ID, Ron and gate delay tables generated with ngspice, and their look-ups |
 | `rtl/` | the sequencer, its d_cosim wrapper and its Icarus testbench |
 | `benches/` | plain ngspice decks, one a bench, and the post-processing of the tone run |
+| `flow/` | the OpenROAD configuration, constraints and script of the sequencer, and the reading of its reports |
 | `layout/` | the gdstk script of the integrator core (capacitor array, transistors, channel) and its picture |
 | `crossings/` | the configuration of the crossing corners, outside `signoff/`, and the script of `make crossings` |
 | `model/` | the signature arithmetic, an ideal modulator, its offsets and the `offset_mc` command |
@@ -101,5 +115,7 @@ Wall time of one ngspice thread for each run, read from the run folders of the w
 | offset_mc (one seed) | 24 s | | | |
 
 That run of `signoff/iron_sieve.toml` took 26 min 53 s of wall time and 141 min of CPU time, because its ten long runs do not fit in one wave on eight cores. On a machine of two cores the same work would take about 70 minutes, and on one that also runs twice as slow it would pass the 120 minutes that CI is given. The CPU time of `tone` was not halved. Its time goes to device evaluation over 280,000 timepoints, since ngspice lowers trtol from 7 to 1 in a deck with XSPICE devices, and the one setting found that halves it (trtol 7 from the window start, 2.3 times faster on the schematic) made the comparator decide against the sign of its input (`doc/design_notes.rst`, Run time of the long benches). The long decks now use the KLU solver: `tone` at tt on the extracted core took 588 s of CPU time with the default solver and 469 s with KLU, a ratio of 0.80, measured side by side in one session on this machine with `/usr/bin/time` around `signoff sim`, with the same signatures.
+
+The bench `sequencer_flow` is not part of the run above. One `signoff sim` of it took 2 min 37 s of wall time and 233 s of CPU time on this machine, with OpenROAD on two threads, most of it in the router's pin access (27 s) and detailed routing (58 s). The whole of `.ci/run` has not been run again since the bench was added.
 
 The whole of `.ci/run` in a clean clone with an empty HOME, with KLU in the long decks, took 21 min 11 s of wall time and 110 min of CPU time on this machine, and ended in SIGNOFF OPEN for `signoff/iron_sieve.toml`, every open item listed in `signoff/pending`, and SIGNOFF PASS for `signoff/sieve_core.toml`.
