@@ -110,15 +110,21 @@ def test_truncated_drc_report_fails(tmp_path):
         run.drc_markers(path)
 
 
-def test_figures_add_every_violation(tmp_path):
+def flow_folders(tmp_path, slack):
+    """Report and log folders of a flow run, with the given slack report for each corner."""
     reports = tmp_path / "reports"
     logs = tmp_path / "logs"
     reports.mkdir()
     logs.mkdir()
     shutil.copy(CASES / "flow_route.json", logs / "5_2_route.json")
     shutil.copy(CASES / "flow_drc.lyrdb", reports / "6_drc.lyrdb")
-    shutil.copy(CASES / "flow_slack_violated.rpt", reports / "slack_slow.rpt")
-    shutil.copy(CASES / "flow_slack.rpt", reports / "slack_fast.rpt")
+    for corner, case in slack.items():
+        shutil.copy(CASES / case, reports / f"slack_{corner}.rpt")
+    return reports, logs
+
+
+def test_figures_add_every_violation(tmp_path):
+    reports, logs = flow_folders(tmp_path, {"slow": "flow_slack_violated.rpt", "fast": "flow_slack.rpt"})
     found = run.figures(reports, logs)
     assert found["violations"] == 6
     assert found["setup_slack_slow_ns"] == pytest.approx(688.1250, abs=1e-6)
@@ -128,13 +134,7 @@ def test_figures_add_every_violation(tmp_path):
 
 
 def test_figures_fail_without_a_corner(tmp_path):
-    reports = tmp_path / "reports"
-    logs = tmp_path / "logs"
-    reports.mkdir()
-    logs.mkdir()
-    shutil.copy(CASES / "flow_route.json", logs / "5_2_route.json")
-    shutil.copy(CASES / "flow_drc.lyrdb", reports / "6_drc.lyrdb")
-    shutil.copy(CASES / "flow_slack.rpt", reports / "slack_fast.rpt")
+    reports, logs = flow_folders(tmp_path, {"fast": "flow_slack.rpt"})
     with pytest.raises(OSError):
         run.figures(reports, logs)
 
