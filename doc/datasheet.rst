@@ -147,7 +147,7 @@ signed 18-bit values, read out one clock after the address:
      - I24
 
 Addresses 10 to 15 read 0. A measurement of one harmonic takes 2 M N + 1 clocks from a start on
-count 0 (0.5 ms at M = 2) and a sweep 10 M N + 1 clocks. ``doc/sequencer.rst`` gives the timing
+count 0 (0.5 ms at M = 2) and a sweep 10 M N + 1 clocks. The sequencer reference gives the timing
 and the port list in full.
 
 Operating range
@@ -169,7 +169,213 @@ Operating range
    * - Window length M
      - even, 2 to 512 tone periods
 
-RESULTS
+Results
+-------
+
+Every figure below comes from one whole ``signoff run signoff/iron_sieve.toml`` on 2026-12-23
+(29 min 17 s of wall time on eight cores), unless its row says otherwise. The integrator core
+(chopper, DAC, OTA and the feedback capacitors) is simulated from its extracted layout, and the
+bias network, the comparator and the clock generator from their schematics, with the sequencer in
+Icarus through d_cosim. Rows marked model come from the Python model, whose parameters are taken
+at each corner from block benches of the same netlists in the same run. The corners are tt
+(1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 30 12 12
+
+   * - Row (bench)
+     - Limit
+     - Result
+     - Corners
+     - Source
+   * - Fundamental, 0.5 Vref tone at 30 degrees, M = 2 (``tone``)
+     - within 5%
+     - 0.30% (tt, ss_cold), -1.10% (ss_hot, ff_cold)
+     - all
+     - core extracted
+   * - The same, boundary residues removed (``tone``)
+     - within 0.9%
+     - -0.022% to 0.044%
+     - all
+     - core extracted
+   * - Fundamental at 225 degrees (then ``tone_225``, now ``agree_225``)
+     - within 5%
+     - -1.18% (tt), 0.81% (ff_cold)
+     - tt, ff_cold
+     - core extracted
+   * - I11 and I21 with zero input, M = 2 (``zero``)
+     - within 4 counts
+     - 0 and 0
+     - all
+     - core extracted
+   * - The same over 20 mismatch seeds (``offset_mc``)
+     - within 4 counts
+     - at most 2
+     - tt
+     - model fed by transistor benches
+   * - OTA DC gain in integrator feedback (``ota_loop``)
+     - at least 50 dB
+     - 63.7 dB (ss_hot) to 64.7 dB (tt)
+     - all
+     - core extracted
+   * - Differential phase margin, worse phase (``ota_loop``)
+     - at least 60 degrees
+     - 76.9 (ff_cold) to 86.5 (ss_hot)
+     - all
+     - core extracted
+   * - Common-mode phase margin, CMFB capacitors held (``ota_loop``)
+     - at least 60 degrees
+     - 86.4 to 87.1
+     - all
+     - core extracted
+   * - Integrator settling to 0.1% (``settle``)
+     - at most 200 ns
+     - 124.5 ns
+     - ss_hot
+     - core extracted
+   * - Start-up after a 5 us supply ramp (``startup``)
+     - at most 20 us
+     - 7.8 us to 8.7 us
+     - all
+     - core extracted
+   * - Analog supply power (``power``)
+     - at most 0.55 mW
+     - 0.085 mW
+     - tt
+     - core extracted
+   * - Third harmonic at -40 dBc, M = 256 (``hd3``)
+     - within 10%
+     - -0.73%
+     - all
+     - model
+   * - Third harmonic at -50 dBc, M = 512 (``hd3``, stretch)
+     - within 10%
+     - 1.44%, -1.86% at ss_hot
+     - all
+     - model
+   * - Model minus transistors, I11 and I21 of the 30 degree tone (``agree``)
+     - within 3 counts
+     - 0 and 0 (corrected for residues, at most 0.12 count)
+     - all
+     - model and core extracted
+   * - The same at 225 degrees (``agree_225``)
+     - within 3 counts
+     - 0 and 0 (corrected, at most 0.074 count)
+     - tt, ff_cold
+     - model and core extracted
+   * - Integrator step per bit against Cdac Vref / Cf (``dac_step``)
+     - within 0.1%
+     - unmet, -0.49% (ss_hot) to -0.70% (ff_cold)
+     - all
+     - core extracted
+   * - Comparator hysteresis (``comparator``)
+     - within 0.5 mV
+     - 0
+     - all
+     - schematic
+   * - Sequencer bench against the model's signatures (``sequencer``)
+     - 0 failures
+     - 0 of 180 checks
+     - none
+     - RTL in Icarus
+   * - Unknown outputs after reset (``sequencer_reset``)
+     - 0
+     - 0
+     - none
+     - RTL in Icarus
+   * - Routing, antenna and DRC violations of the stock flow (``sequencer_flow``)
+     - 0
+     - 0
+     - none
+     - OpenROAD, sky130hd
+   * - Setup and hold slack with a 5% derate, slow view (``sequencer_flow``)
+     - at least 0 ns
+     - 682.2 ns and 0.341 ns
+     - none
+     - OpenROAD, sky130hd
+   * - Setup and hold slack with a 5% derate, fast view (``sequencer_flow``)
+     - at least 0 ns
+     - 690.5 ns and 0.102 ns
+     - none
+     - OpenROAD, sky130hd
+
+The step per bit misses its limit at every corner after three recorded attempts. About half a
+point of it comes from the strap capacitance of the drawn Cf, which sets the integrator's swing
+alone, since the signatures follow Cs/Cdac (design notes, Integrator step per bit and Parasitics
+of the drawn core). The flow's slow and fast views are the kit's ss 100 C 1.60 V and ff -40 C
+1.95 V Liberty, because the kit has none at 125 C or 1.98 V. The 225 degree rows ran as the bench
+``tone_225`` in that run. The same deck now runs inside ``agree_225``, which prints the same
+figures, so that the tone is simulated once.
+
+Model parameters at each corner, from the block benches of the same run (``hd3``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Loaded OTA gain
+     - Feedback factor in phi2
+     - Leak a sample
+     - Time constant
+     - Slew rate
+     - Noise a sample (DAC steps, estimate)
+   * - tt
+     - 1723
+     - 0.477
+     - 6.4e-4
+     - 9.7 ns
+     - 22.6 V/us
+     - 1.76e-3
+   * - ss_hot
+     - 1537
+     - 0.484
+     - 6.9e-4
+     - 13.1 ns
+     - 20.4 V/us
+     - 1.98e-3
+   * - ss_cold
+     - 1701
+     - 0.487
+     - 6.2e-4
+     - 12.3 ns
+     - 21.5 V/us
+     - 1.48e-3
+   * - ff_cold
+     - 1548
+     - 0.468
+     - 7.3e-4
+     - 7.2 ns
+     - 26.0 V/us
+     - 1.58e-3
+
+The noise is an estimate. ngspice has no periodic noise analysis, so the phi2 part is the
+``.noise`` of the core held in phi2 and the phi1 sample is computed as kT/C of the sampling and
+DAC capacitors.
+
+Curves
+------
+
+The recovered fundamental at M = 2 against the tone's phase and amplitude, from the model at the
+tt parameters above (``model/plots.py``, ``make plots``). The error is the quantization of the
+signatures, which grows as the tone gets smaller.
+
+.. image:: plots/fundamental_error.png
+
+The worst third-harmonic error over five tone phases against M, from the model at the same
+parameters, each point with a fresh noise draw of the same seed. The -40 dBc harmonic is within
+10% from M = 32 on (2.8%) and the -50 dBc one from M = 64 on (9.1% there, 4.6% at M = 128).
+
+.. image:: plots/third_harmonic_error.png
+
+The differential loop gain of the core held in each phase, tt, core extracted (``ota_loop`` of
+the same run).
+
+.. image:: plots/loop_gain.png
+
+The drawn integrator core, 325 um by 86 um (``layout/plot.py``).
+
+.. image:: plots/sieve_core_layout.png
 
 Design choices
 --------------

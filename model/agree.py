@@ -7,7 +7,9 @@ import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 
+import tone_post  # noqa: E402
 from model import agreement, blocks, modulator, parameters  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -84,6 +86,8 @@ def main():
     result = compare(values, circuit, phase_deg, amplitude=amp_v / parameters.VREF)
     print(f"i11 = {values['i11']:.0f}")
     print(f"i21 = {values['i21']:.0f}")
+    for name, value in tone_post.figures(log).items():
+        print(f"{name} = {value:.4f}")
     for name in ("model_i11", "model_i21", "di11", "di21"):
         print(f"{name} = {result[name]:.0f}")
     for name in ("di11_corrected", "di21_corrected"):

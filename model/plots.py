@@ -69,9 +69,12 @@ def main(argv):
     # third harmonic against M
     figure, axes = plt.subplots(figsize=(5, 3.2))
     for level in (-40.0, -50.0):
-        errors = [harmonics.worst(harmonics.third_harmonic_error(circuit, 0.5, level, math.radians(first),
-                                                                 math.radians(third), periods)
+        # a fresh noise draw for every M, so that each point stands alone
+        errors = [harmonics.worst(harmonics.third_harmonic_error(parameters.circuit(figures, seed=1), 0.5, level,
+                                                                 math.radians(first), math.radians(third), periods)
                                   for first, third in hd3.PHASES) for periods in PERIODS_SWEPT]
+        print(f"worst A3 error at {level:.0f} dBc: " + ", ".join(
+            f"M = {periods} {error:.2f}%" for periods, error in zip(PERIODS_SWEPT, errors)))
         axes.semilogx(PERIODS_SWEPT, [abs(error) for error in errors], ".-", base=2, label=f"A3 at {level:.0f} dBc")
     axes.axhline(10, color="gray", lw=0.8)
     axes.set_xlabel("M (tone periods)")

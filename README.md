@@ -26,39 +26,39 @@ Every device is a 1.8 V device of SKY130, at a supply of 1.62 V to 1.98 V and -4
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/iron_sieve.toml` on this machine, made before the long decks were switched to the KLU solver, and from `signoff run signoff/sieve_core.toml`. The integrator core (`sieve_core`: chopper, DAC, OTA and the feedback capacitors) is simulated from its extracted layout in every row, and the bias network, the comparator and the clock generator from their schematics, with the sequencer in Icarus through d_cosim where it acts. No figure here comes from the model except `offset_mc`, whose model is fed by transistor benches of the extracted core.
+The figures below come from one whole `signoff run signoff/iron_sieve.toml` on this machine, on 2026-12-23, and from `signoff run signoff/sieve_core.toml` in the previous release. The integrator core (`sieve_core`: chopper, DAC, OTA and the feedback capacitors) is simulated from its extracted layout in every row, and the bias network, the comparator and the clock generator from their schematics, with the sequencer in Icarus through d_cosim where it acts. Rows marked model come from the Python model, whose parameters are taken at each corner from block benches of the same netlists in the same run. The datasheet (`doc/datasheet.rst`) holds the same results with the model's parameters and the main curves.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist |
 |---|---|---|---|---|---|---|
-| Fundamental error, 0.5 Vref tone at 30 degrees, M = 2 (`tone`) | within 5% | 0.30% | 0.30% | 0.30% | -1.10% | core extracted |
-| The same with the boundary residues removed (`tone`) | within 0.9% | -0.021% | 0.048% | 0.025% | 0.009% | core extracted |
-| Fundamental error at 225 degrees (`tone_225`) | within 5% | -1.18% | | | 0.81% | core extracted |
-| The same with the boundary residues removed (`tone_225`) | within 0.9% | -0.024% | | | 0.002% | core extracted |
+| Fundamental error, 0.5 Vref tone at 30 degrees, M = 2 (`tone`) | within 5% | 0.30% | -1.10% | 0.30% | -1.10% | core extracted |
+| The same with the boundary residues removed (`tone`) | within 0.9% | -0.022% | 0.044% | 0.024% | 0.010% | core extracted |
+| Fundamental error at 225 degrees (`tone_225` in that run, now `agree_225`) | within 5% | -1.18% | | | 0.81% | core extracted |
+| The same with the boundary residues removed | within 0.9% | -0.024% | | | 0.001% | core extracted |
 | I11 and I21 with zero input, M = 2 (`zero`) | within 4 counts | 0, 0 | 0, 0 | 0, 0 | 0, 0 | core extracted |
-| Share of ones of D over both zero windows (`zero`) | 40% to 60% | 50.00% | 49.99% | 50.00% | 50.00% | core extracted |
-| I11 and I21 with zero input over 20 mismatch seeds (`offset_mc`) | within 4 counts | -2 to 2 | | | | model fed by the extracted core |
+| Share of ones of D over both zero windows (`zero`) | 40% to 60% | | 49.99% (worst) | | | core extracted |
+| I11 and I21 with zero input over 20 mismatch seeds (`offset_mc`) | within 4 counts | at most 2 | | | | model fed by transistor benches |
 | OTA DC gain in integrator feedback (`ota_loop`) | at least 50 dB | 64.7 dB | 63.7 dB | 64.6 dB | 63.8 dB | core extracted |
 | Differential phase margin, worse of phi1 and phi2 (`ota_loop`, also core_phase_margin) | at least 60 degrees | 80.6 | 86.5 | 82.3 | 76.9 | core extracted |
 | Common-mode phase margin, CMFB capacitors held (`ota_loop`) | at least 60 degrees | 87.1 | 86.4 | 86.4 | 87.0 | core extracted |
 | Integrator settling to 0.1% (`settle`) | at most 200 ns | | 124.5 ns | | | core extracted |
 | Output common mode within 20 mV after a 5 us supply ramp (`startup`) | at most 20 us | 8.7 us | 7.8 us | 7.8 us | 7.8 us | core extracted |
 | Analog supply power (`power`) | at most 0.55 mW | 0.085 mW | | | | core extracted |
+| Third harmonic at -40 dBc over M = 256 (`hd3`) | within 10% | -0.73% | -0.73% | -0.73% | -0.73% | model |
+| Third harmonic at -50 dBc over M = 512 (`hd3`, stretch) | within 10% | 1.44% | -1.86% | 1.44% | 1.44% | model |
+| Model minus transistors, I11 and I21 of the 30 degree tone (`agree`) | within 3 counts | 0, 0 | 0, 0 | 0, 0 | 0, 0 | model and core extracted |
+| The same with the boundary residues removed (`agree`, printed) | | -0.04, 0.03 | -0.12, 0.08 | -0.09, 0.05 | -0.08, 0.07 | model and core extracted |
+| Model minus transistors at 225 degrees (`agree_225`) | within 3 counts | 0, 0 | | | 0, 0 | model and core extracted |
 | Integrator step per bit against Cdac Vref / Cf (`dac_step`) | within 0.1% | -0.67% | -0.49% | -0.58% | -0.70% | core extracted |
 | Comparator hysteresis (`comparator`) | within 0.5 mV | 0 | 0 | 0 | 0 | schematic |
+| Sequencer bench against the model's signatures (`sequencer`) | 0 failures | 0 | | | | RTL |
+| Unknown outputs after reset (`sequencer_reset`) | 0 | 0 | | | | RTL |
+| Routing, antenna and DRC violations of the stock flow (`sequencer_flow`) | 0 | 0 | | | | OpenROAD |
+| Setup and hold slack, slow view, 5% derate (`sequencer_flow`) | at least 0 ns | 682.24 ns, 0.341 ns | | | | OpenROAD |
+| Setup and hold slack, fast view, 5% derate (`sequencer_flow`) | at least 0 ns | 690.52 ns, 0.102 ns | | | | OpenROAD |
 
-The signatures of the 30 degree tone were I11 = 120 and I21 = -68 at tt, ss_hot and ss_cold and I21 = -64 at ff_cold, and those of the 225 degree tone I11 = -100 with I21 = 92 at tt and 96 at ff_cold. Over the 20 seeds of `offset_mc` (a later `signoff sim` of that bench) the OTA offset at the summing node was -10.3 mV to 3.8 mV and the comparator's -12.75 mV to 10.5 mV. The drawn core is 325 um by 86 um and passes DRC, LVS and extraction, with SIGNOFF PASS in `signoff/sieve_core.toml`. The step per bit misses its limit at every corner and stands in `signoff/pending` with the other open items, after three recorded attempts. The model of the modulator's errors and noise and its rows are not built yet.
+The run ended in SIGNOFF OPEN with one open item, the step per bit, which misses its limit at every corner and stands in `signoff/pending` after three recorded attempts. The three planted faults (the DAC switches on D alone, the stored signatures left out of reset, and the pmos cascode-gate pair with its source on the rail, which takes the loaded OTA gain to about 17 dB and the model's third-harmonic error to -98.9%) were each caught. The 225 degree rows ran as the bench `tone_225` in that run; the same deck now runs inside `agree_225`, which prints the same figures (a later `signoff sim` of `agree_225` at tt read -1.18% and -0.024% again). The drawn core is 325 um by 86 um and passes DRC, LVS and extraction, with SIGNOFF PASS in `signoff/sieve_core.toml`.
 
-The sequencer (the first version, one harmonic a run) goes through the stock OpenROAD flow for sky130hd in the bench `sequencer_flow`, from synthesis to a routed and filled layout with its GDS. The flow repairs timing at a slow and a fast Liberty view of the kit together, and the slack below is read afterwards from the final layout with the flow's one OpenRCX extraction at both views and a 5% derate on early and late delays. The figures come from one `signoff sim` of that bench on this machine. The kit has no view at 125 C or 1.98 V, so `sky130_fd_sc_hd__ss_100C_1v60` and `sky130_fd_sc_hd__ff_n40C_1v95` stand in. Violations add the detailed router's remaining errors, the nets that break the antenna rule and the markers of the flow's KLayout DRC. The flow's LVS step is not run.
-
-| Figure (`sequencer_flow`) | Limit | Value |
-|---|---|---|
-| Routing, antenna and DRC violations (`violations`) | at most 0 | 0 |
-| Setup slack, slow view | at least 0 ns | 684.29 ns |
-| Hold slack, slow view (removal of rst_n included) | at least 0 ns | 0.319 ns |
-| Setup slack, fast view | at least 0 ns | 691.24 ns |
-| Hold slack, fast view (removal of rst_n included) | at least 0 ns | 0.097 ns |
-
-The clock is the 868.06 ns period of CLK, and every register takes its falling edge. Inputs and outputs are given 20% of the period, counted from the mean arrival of the clock tree, with a minimum of 0 ns. The worst hold path of the fast view runs from the input `periods` at that minimum.
+The sequencer goes through the stock OpenROAD flow for sky130hd in the bench `sequencer_flow`, from synthesis to a routed and filled layout with its GDS. The flow repairs timing at a slow and a fast Liberty view of the kit together, and the slack is read afterwards from the final layout with the flow's one OpenRCX extraction at both views and a 5% derate on early and late delays. The kit has no view at 125 C or 1.98 V, so `sky130_fd_sc_hd__ss_100C_1v60` and `sky130_fd_sc_hd__ff_n40C_1v95` stand in. Violations add the detailed router's remaining errors, the nets that break the antenna rule and the markers of the flow's KLayout DRC. The flow's LVS step is not run. The clock is the 868.06 ns period of CLK, and every register takes its falling edge. Inputs and outputs are given 20% of the period, counted from the mean arrival of the clock tree, with a minimum of 0 ns, and the hold slack includes the removal check of rst_n.
 
 Outside CI, `make crossings` ran the blocks' shortest benches at four crossings of the specification's ranges on the schematic; only the step per bit missed there, and every figure is in `doc/crossings.rst`. `make zero_mismatch` records the transistor `zero` bench beside the model at two of the same seeds in `doc/zero_mismatch.rst`.
 
@@ -72,7 +72,7 @@ On a fresh machine with the tools below, in a clone of this repository:
 make tone           # the analyzer on the 0.5 Vref tone at tt: signatures, amplitude and phase
 make check          # the Python and Icarus tests, then signoff run on every configuration
 make layout         # build/gds/sieve_core.gds from layout/sieve_core.py
-make plots          # the layout picture for the documents
+make plots          # the datasheet's curves (hd3 and ota_loop at tt) and the layout picture
 make crossings      # the shortest benches at the crossings, written to doc/crossings.rst
 make zero_mismatch  # zero on transistors beside the model at two seeds, doc/zero_mismatch.rst
 make flow           # the sequencer through the OpenROAD flow in build/flow, and its figures
@@ -95,27 +95,29 @@ The project needs ngspice 45 with XSPICE and its Icarus co-simulation (`ivlng`),
 | `flow/` | the OpenROAD configuration, constraints and script of the sequencer, and the reading of its reports |
 | `layout/` | the gdstk script of the integrator core (capacitor array, transistors, channel) and its picture |
 | `crossings/` | the configuration of the crossing corners, outside `signoff/`, and the script of `make crossings` |
-| `model/` | the signature arithmetic, an ideal modulator, its offsets and the `offset_mc` command |
+| `model/` | the modulator model with its leak, settling, offsets and noise, the signature arithmetic, the block benches that feed it, and the commands `hd3`, `agree` and `offset_mc` |
 | `signoff/` | the configurations of the analyzer and of the drawn core, the locked limits and the open items |
 | `tests/` | Python tests and planted faults |
-| `doc/` | design review, design notes and the sequencer's reference |
+| `doc/` | datasheet, design review, design notes and the sequencer's reference |
 
 ## Run times
 
-Wall time of one ngspice thread for each run, read from the run folders of the whole `signoff run` above, with eight runs at a time on eight cores and the extracted core.
+Wall time of each run, read from the run folders of the whole `signoff run` above, with eight runs at a time on eight cores and the extracted core. Each ngspice run has one thread; the OpenROAD flow runs two.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| tone (590 clocks) | 723 s | 664 s | 767 s | 774 s |
-| tone_225 (590 clocks) | 720 s | | | 777 s |
-| zero (590 clocks) | 716 s | 696 s | 791 s | 761 s |
-| settle (two runs, reltol 1e-5 and 5e-6) | | 71 s | | |
-| dac_step (two runs, reltol 1e-5 and 5e-6) | 61 s | 59 s | 63 s | 61 s |
-| power (40 clocks) | 45 s | | | |
-| offset_mc (one seed) | 24 s | | | |
+| tone (590 clocks) | 530 s | 498 s | 579 s | 576 s |
+| tone_225 (590 clocks, now inside agree_225) | 589 s | | | 630 s |
+| zero (590 clocks) | 528 s | 509 s | 583 s | 585 s |
+| agree (block benches, then the tone) | 639 s | 608 s | 677 s | 697 s |
+| agree_225 (block benches, then the 225 degree tone) | 622 s | | | 666 s |
+| hd3 (block benches, then the model) | 60 s | 58 s | 65 s | 61 s |
+| settle (two runs, reltol 1e-5 and 5e-6) | | 69 s | | |
+| dac_step (two runs, reltol 1e-5 and 5e-6) | 59 s | 58 s | 58 s | 67 s |
+| power (40 clocks) | 44 s | | | |
+| offset_mc (one seed) | 20 s | | | |
+| sequencer_flow | 279 s | | | |
 
-That run of `signoff/iron_sieve.toml` took 26 min 53 s of wall time and 141 min of CPU time, because its ten long runs do not fit in one wave on eight cores. On a machine of two cores the same work would take about 70 minutes, and on one that also runs twice as slow it would pass the 120 minutes that CI is given. The CPU time of `tone` was not halved. Its time goes to device evaluation over 280,000 timepoints, since ngspice lowers trtol from 7 to 1 in a deck with XSPICE devices, and the one setting found that halves it (trtol 7 from the window start, 2.3 times faster on the schematic) made the comparator decide against the sign of its input (`doc/design_notes.rst`, Run time of the long benches). The long decks now use the KLU solver: `tone` at tt on the extracted core took 588 s of CPU time with the default solver and 469 s with KLU, a ratio of 0.80, measured side by side in one session on this machine with `/usr/bin/time` around `signoff sim`, with the same signatures.
+That run took 29 min 17 s of wall time and 191 min of CPU time, with the planted faults, whose reruns of short benches took 129 s. It held both `tone_225` and `agree_225`. Dropping `tone_225`, whose deck now runs inside `agree_225`, takes about 20 CPU-minutes off the next run. The CPU time of `tone` was not halved. Its time goes to device evaluation over 280,000 timepoints, since ngspice lowers trtol from 7 to 1 in a deck with XSPICE devices, and the one setting found that halves it (trtol 7 from the window start) made the comparator decide against the sign of its input (`doc/design_notes.rst`, Run time of the long benches). The long decks use the KLU solver, which took `tone` at tt from 588 s to 469 s of CPU time (a ratio of 0.80, measured side by side in one session).
 
-The bench `sequencer_flow` is not part of the run above. One `signoff sim` of it took 2 min 37 s of wall time and 233 s of CPU time on this machine, with OpenROAD on two threads, most of it in the router's pin access (27 s) and detailed routing (58 s). The whole of `.ci/run` has not been run again since the bench was added.
-
-The whole of `.ci/run` in a clean clone with an empty HOME, with KLU in the long decks, took 21 min 11 s of wall time and 110 min of CPU time on this machine, and ended in SIGNOFF OPEN for `signoff/iron_sieve.toml`, every open item listed in `signoff/pending`, and SIGNOFF PASS for `signoff/sieve_core.toml`.
+About 170 CPU-minutes remain, so CI can pass 30 minutes of wall time even on eight cores, because the fourteen runs of about ten minutes (`tone`, `zero` and `agree` at four corners, `agree_225` at two) and the faults do not fit in one wave. On a machine of two cores the same work takes about 90 minutes, and on one that also runs twice as slow it would pass the 120 minutes that CI is given. The agreement rows cost a third of that time, because the agreement bench must simulate the tone on transistors itself.
