@@ -226,3 +226,39 @@ Findings on the drawn core
      - high
      - None needed in the design.
      - The planted fault ``cs_unit_on_other_side``, caught by LVS in ``signoff/sieve_core.toml``.
+
+Findings while building the model
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 24 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The boundary readout of the tone decks accepted a bit only at or above 0 V, and D low sits
+       just below ground, so every -1 bit read 0 and the restarted model disagreed by 2 counts.
+     - high
+     - The readout starts from a sentinel of -100 V and accepts any level above -50 V.
+     - ``tests/test_read_boundaries.py`` (both bit values and a missing D), and rows
+       model_agreement_i11 and _i21 at 0 counts at every corner.
+   * - M2
+     - A width and length swapped on the lower device of the pmos cascode-gate pair takes the
+       loaded gain to 34.7 dB at tt, and the model's worst third-harmonic error only to about
+       -5%, so no model row sees it.
+     - medium
+     - None in the design. The model rows are met by a wide margin, and the slip is caught by
+       the gain row.
+     - Row ota_dc_gain (50 dB). The planted model fault is the stronger slip of the same pair
+       (design notes, Fault that moves a model figure).
+   * - M3
+     - The agreement rows simulate the tone on transistors again, since benches share no
+       results, which takes CI near 30 minutes of wall time on eight cores and past the 120
+       minutes allowed on a slow machine of two cores.
+     - medium
+     - The 225 degree tone runs once, inside ``agree_225``, which also prints its fundamental.
+     - The run times in the README.
