@@ -120,4 +120,4 @@ Wall time of each run, read from the run folders of the whole `signoff run` abov
 
 That run took 29 min 17 s of wall time and 191 min of CPU time, with the planted faults, whose reruns of short benches took 129 s. It held both `tone_225` and `agree_225`. Dropping `tone_225`, whose deck now runs inside `agree_225`, takes about 20 CPU-minutes off the next run. The CPU time of `tone` was not halved. Its time goes to device evaluation over 280,000 timepoints, since ngspice lowers trtol from 7 to 1 in a deck with XSPICE devices, and the one setting found that halves it (trtol 7 from the window start) made the comparator decide against the sign of its input (`doc/design_notes.rst`, Run time of the long benches). The long decks use the KLU solver, which took `tone` at tt from 588 s to 469 s of CPU time (a ratio of 0.80, measured side by side in one session).
 
-About 170 CPU-minutes remain, so CI can pass 30 minutes of wall time even on eight cores, because the fourteen runs of about ten minutes (`tone`, `zero` and `agree` at four corners, `agree_225` at two) and the faults do not fit in one wave. On a machine of two cores the same work takes about 90 minutes, and on one that also runs twice as slow it would pass the 120 minutes that CI is given. The agreement rows cost a third of that time, because the agreement bench must simulate the tone on transistors itself.
+The whole of `.ci/run` in a clean clone with an empty HOME, on commit cf39625 (without `tone_225`), took 31 min 18 s of wall time and 209 min of CPU time on this machine, with the sizing tables, the layout, the tests, the OpenROAD flow and both configurations, and ended in SIGNOFF OPEN for `signoff/iron_sieve.toml` (the step per bit alone open) and SIGNOFF PASS for `signoff/sieve_core.toml`. CI is therefore just past its 30-minute aim on eight cores, because the fourteen runs of about ten minutes (`tone`, `zero` and `agree` at four corners, `agree_225` at two) do not fit in one wave. On a machine of two cores the same work takes about 105 minutes, and on one that also runs twice as slow it would pass the 120 minutes that CI is given. The agreement rows cost about a quarter of the CPU time, because the agreement bench must simulate the tone on transistors itself.
