@@ -1,11 +1,9 @@
 """Parameters of the modulator model from short block benches of the core at one corner."""
 
 import math
-import os
 import pathlib
 import re
 import subprocess
-import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "model" / "decks"
@@ -136,13 +134,3 @@ def parameters(folder, header, netlist):
         raise ValueError(f"feedback factor {figures['feedback_phi2']} is not below 1")
     return figures
 
-
-def main():
-    figures = parameters(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -163,20 +163,6 @@ def test_parameters_refuse_a_bad_figure(monkeypatch, corner, deck, old, new):
         blocks.parameters(*corner)
 
 
-def test_main_prints_every_parameter(monkeypatch, corner, capsys):
-    folder, header, netlist = corner
-    fake_runs(monkeypatch, LOGS)
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    assert blocks.main() == 0
-    printed = capsys.readouterr().out
-    for name in ["ota_gain", "feedback_phi2", "tau_ns", "slew_v_per_us", "phi2_ns", "ota_offset_v",
-                 "comparator_offset_v", "noise_phi2_vrms", "ktc_phi1_vrms"]:
-        assert blocks.read_figure(printed, name) is not None
-    assert blocks.read_figure(printed, "tau_ns") == pytest.approx(9.68)
-
-
 def test_failed_simulation_raises(tmp_path):
     with pytest.raises(RuntimeError):
         blocks.simulate("broken", "broken deck\nr1 a 0 nonsense_value\n.control\nop\nprint v(a)\n.endc\n.end\n",
