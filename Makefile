@@ -40,11 +40,14 @@ tone: all
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# every configuration runs, so one that fails can't hide the verdict of the others
 check: test
-	@for config in $(SIGNOFF_CONFIGS); do \
+	@failed=""; \
+	for config in $(SIGNOFF_CONFIGS); do \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit $$?; \
-	done
+		signoff run $$config || failed="$$failed $$config"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "signoff failed on:$$failed"; exit 1; fi
 
 clean:
 	rm -rf build
