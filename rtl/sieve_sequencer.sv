@@ -4,30 +4,37 @@ module sieve_sequencer (
     input  logic               clk,
     input  logic               rst_n,
     input  logic               start,
+    input  logic [1:0]         mode,
     input  logic               sweep,
     input  logic [2:0]         harmonic,
     input  logic [9:0]         periods,
-    input  logic [3:0]         address,
+    input  logic [4:0]         address,
     input  logic               d,
+    input  logic               d_q,
     output logic               chop,
+    output logic               chop_q,
     output logic               busy,
     output logic               done,
     output logic               error,
-    output logic signed [17:0] signature_i,
-    output logic signed [17:0] signature_q,
     output logic signed [17:0] readout
 );
 
-    localparam logic [7:0] LAST_PHASE    = 8'd143;
-    localparam logic [2:0] LAST_HARMONIC = 3'd4;
-    localparam int         STORED        = 10;
+    localparam logic [7:0]  LAST_PHASE    = 8'd143;
+    localparam logic [2:0]  LAST_HARMONIC = 3'd4;
+    localparam logic [1:0]  TIME_SHARED   = 2'd0;
+    localparam logic [1:0]  CROSS_CHECK   = 2'd2;
+    localparam int          WORDS         = 10;
 
-    typedef enum logic [2:0] {IDLE, ARMED, RUN_I, RUN_Q, DRAIN} state_t;
+    // no window reaches this count, since |MN| <= 73,728
+    localparam logic signed [17:0] UNWRITTEN = 18'sh20000;
 
-    // what the counter needs to know of each launched sample
+    typedef enum logic [2:0] {IDLE, ARMED, RUN_FIRST, RUN_SECOND, DRAIN} state_t;
+
+    // what the counters need to know of each launched sample
     typedef struct packed {
         logic       valid;
-        logic       quadrature;
+        logic       second;
+        logic       dual;
         logic       second_half;
         logic       first;
         logic       last;
@@ -38,6 +45,7 @@ module sieve_sequencer (
     logic [7:0]  phase;
     logic [16:0] sample;
     logic [7:0]  position;
+    logic [1:0]  mode_held;
     logic        sweep_held;
     logic [2:0]  harmonic_held;
     logic [9:0]  periods_held;
@@ -45,39 +53,62 @@ module sieve_sequencer (
     tag_t        tag_launch, tag_wait;
 
     // settings
-    logic       settings_ok;
+    logic       settings_ok, accept, begin_window;
     logic [2:0] first_harmonic;
-    assign settings_ok    = (sweep || (harmonic <= LAST_HARMONIC)) && (periods != 10'd0)
-                            && !periods[0] && (periods <= 10'd512);
+    assign settings_ok    = (mode != 2'd3) && (sweep || (harmonic <= LAST_HARMONIC))
+                            && (periods != 10'd0) && !periods[0] && (periods <= 10'd512);
     assign first_harmonic = sweep ? 3'd0 : harmonic;
+    assign accept         = (state == IDLE) && start && settings_ok;
+    assign begin_window   = (accept || (state == ARMED)) && (phase == 8'd0);
 
-    // square wave of period 144/k samples
-    logic [7:0] wave_length, quadrature_start;
-    always_comb begin
-        case (harmonic_held)
-            3'd1:    begin wave_length = 8'd144; quadrature_start = 8'd108; end
-            3'd2:    begin wave_length = 8'd72;  quadrature_start = 8'd54;  end
-            3'd3:    begin wave_length = 8'd48;  quadrature_start = 8'd36;  end
-            3'd4:    begin wave_length = 8'd36;  quadrature_start = 8'd27;  end
-            default: begin wave_length = 8'd144; quadrature_start = 8'd0;   end
-        endcase
-    end
+    // settings of the sample launched on this edge
+    logic       running, launching, launch_second, launch_dual;
+    logic [2:0] launch_harmonic;
+    logic [7:0] launch_position;
+    assign running         = (state == RUN_FIRST) || (state == RUN_SECOND);
+    assign launching       = running || begin_window;
+    assign launch_second   = (state == RUN_SECOND);
+    assign launch_position = running ? position : 8'd0;
+    assign launch_harmonic = (state == IDLE) ? first_harmonic : harmonic_held;
+    assign launch_dual     = (state == IDLE) ? (mode != TIME_SHARED) : (mode_held != TIME_SHARED);
 
     // window of M periods and its half
     logic [16:0] window_length, half_length;
     assign half_length   = {1'b0, periods_held, 6'd0} + {4'd0, periods_held, 3'd0};
     assign window_length = {half_length[15:0], 1'b0};
 
-    logic running, last_sample, second_half, wave_high, quadrature, sweep_continues;
-    assign running         = (state == RUN_I) || (state == RUN_Q);
-    assign last_sample     = running && (sample == window_length - 17'd1);
-    assign second_half     = running && (sample >= half_length);
-    assign quadrature      = (state == RUN_Q);
-    assign wave_high       = (harmonic_held == 3'd0) || (position < {1'b0, wave_length[7:1]});
-    assign sweep_continues = sweep_held && (harmonic_held != LAST_HARMONIC);
+    logic last_sample, second_half;
+    assign last_sample = running && (sample == window_length - 17'd1);
+    assign second_half = running && (sample >= half_length);
+
+    // square waves of period 144/k samples, the quadrature one a quarter period later
+    logic [7:0] wave_length, quarter;
+    always_comb begin
+        case (launch_harmonic)
+            3'd2:    wave_length = 8'd72;
+            3'd3:    wave_length = 8'd48;
+            3'd4:    wave_length = 8'd36;
+            default: wave_length = 8'd144;
+        endcase
+    end
+    assign quarter = {2'b00, wave_length[7:2]};
+
+    logic in_phase_wave, quadrature_wave, wave_i, wave_q;
+    assign in_phase_wave   = (launch_harmonic == 3'd0) || (launch_position < {1'b0, wave_length[7:1]});
+    assign quadrature_wave = (launch_harmonic == 3'd0)
+                             || ((launch_position >= quarter)
+                                 && (launch_position < {1'b0, wave_length[7:1]} + quarter));
+
+    // modulator I takes the in-phase wave in the first window, modulator Q the other one
+    assign wave_i = launch_second ? quadrature_wave : in_phase_wave;
+    assign wave_q = launch_second ? in_phase_wave : quadrature_wave;
 
     logic [7:0] position_next;
-    assign position_next = (position == wave_length - 8'd1) ? 8'd0 : position + 8'd1;
+    assign position_next = (launch_position == wave_length - 8'd1) ? 8'd0 : launch_position + 8'd1;
+
+    logic more_windows, sweep_continues;
+    assign more_windows    = (state == RUN_FIRST) && ((mode_held == TIME_SHARED) || (mode_held == CROSS_CHECK));
+    assign sweep_continues = sweep_held && (harmonic_held != LAST_HARMONIC);
 
     // free-running sample phase; start never restarts it
     always_ff @(negedge clk or negedge rst_n) begin
@@ -87,17 +118,19 @@ module sieve_sequencer (
             phase <= (phase == LAST_PHASE) ? 8'd0 : phase + 8'd1;
     end
 
-    // window sequence and chopper
+    // window sequence and choppers
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state         <= IDLE;
             sample        <= 17'd0;
             position      <= 8'd0;
+            mode_held     <= TIME_SHARED;
             sweep_held    <= 1'b0;
             harmonic_held <= 3'd1;
             periods_held  <= 10'd2;
             drain_count   <= 2'd0;
             chop          <= 1'b1;
+            chop_q        <= 1'b1;
             tag_launch    <= '0;
             busy          <= 1'b0;
             done          <= 1'b0;
@@ -105,26 +138,35 @@ module sieve_sequencer (
         end else begin
             tag_launch <= '0;
 
+            // q(n) = s_k(n) h(n), so a chopper crosses when exactly one is negative
+            if (launching) begin
+                chop                   <= wave_i ^ second_half;
+                chop_q                 <= !launch_dual || (wave_q ^ second_half);
+                tag_launch.valid       <= 1'b1;
+                tag_launch.second      <= launch_second;
+                tag_launch.dual        <= launch_dual;
+                tag_launch.second_half <= second_half;
+                tag_launch.first       <= !running || (sample == 17'd0);
+                tag_launch.last        <= last_sample;
+                tag_launch.harmonic    <= launch_harmonic;
+            end
+
             case (state)
                 IDLE: begin
-                    if (start && settings_ok) begin
+                    if (accept) begin
+                        mode_held     <= mode;
                         sweep_held    <= sweep;
                         harmonic_held <= first_harmonic;
                         periods_held  <= periods;
                         busy          <= 1'b1;
                         done          <= 1'b0;
                         error         <= 1'b0;
-                        if (phase == 8'd0) begin
-                            state               <= RUN_I;
-                            sample              <= 17'd1;
-                            position            <= 8'd1;
-                            chop                <= 1'b1;
-                            tag_launch.valid    <= 1'b1;
-                            tag_launch.first    <= 1'b1;
-                            tag_launch.harmonic <= first_harmonic;
+                        if (begin_window) begin
+                            state    <= RUN_FIRST;
+                            sample   <= 17'd1;
+                            position <= position_next;
                         end else begin
-                            state    <= ARMED;
-                            position <= 8'd0;
+                            state <= ARMED;
                         end
                     end else if (start) begin
                         error <= 1'b1;
@@ -133,36 +175,22 @@ module sieve_sequencer (
                 end
 
                 ARMED: begin
-                    if (phase == 8'd0) begin
-                        state               <= RUN_I;
-                        sample              <= 17'd1;
-                        position            <= 8'd1;
-                        chop                <= 1'b1;
-                        tag_launch.valid    <= 1'b1;
-                        tag_launch.first    <= 1'b1;
-                        tag_launch.harmonic <= harmonic_held;
+                    if (begin_window) begin
+                        state    <= RUN_FIRST;
+                        sample   <= 17'd1;
+                        position <= position_next;
                     end
                 end
 
-                RUN_I, RUN_Q: begin
-                    // q(n) = s_k(n) h(n), so the chopper crosses when exactly one is negative
-                    chop                   <= wave_high ^ second_half;
-                    tag_launch.valid       <= 1'b1;
-                    tag_launch.quadrature  <= quadrature;
-                    tag_launch.second_half <= second_half;
-                    tag_launch.first       <= (sample == 17'd0);
-                    tag_launch.last        <= last_sample;
-                    tag_launch.harmonic    <= harmonic_held;
-
+                RUN_FIRST, RUN_SECOND: begin
                     // the next window starts on the following edge, at count 0 again
                     if (last_sample) begin
-                        sample <= 17'd0;
-                        if (state == RUN_I) begin
-                            state    <= RUN_Q;
-                            position <= quadrature_start;
+                        sample   <= 17'd0;
+                        position <= 8'd0;
+                        if (more_windows) begin
+                            state <= RUN_SECOND;
                         end else if (sweep_continues) begin
-                            state         <= RUN_I;
-                            position      <= 8'd0;
+                            state         <= RUN_FIRST;
                             harmonic_held <= harmonic_held + 3'd1;
                         end else begin
                             state       <= DRAIN;
@@ -175,7 +203,8 @@ module sieve_sequencer (
                 end
 
                 DRAIN: begin
-                    chop <= 1'b1;
+                    chop   <= 1'b1;
+                    chop_q <= 1'b1;
                     if (drain_count == 2'd0) begin
                         state <= IDLE;
                         busy  <= 1'b0;
@@ -190,40 +219,61 @@ module sieve_sequencer (
         end
     end
 
-    // counting, two edges behind the chopper
-    logic signed [17:0] count, step, total;
-    logic [STORED-1:0][17:0] stored;
-    assign step  = (d ^ tag_wait.second_half) ? 18'sd1 : -18'sd1;
-    assign total = (tag_wait.first ? 18'sd0 : count) + step;
+    // counting, two edges behind the choppers
+    logic signed [17:0] count_i, count_q, step_i, step_q, total_i, total_q;
+    assign step_i  = (d ^ tag_wait.second_half) ? 18'sd1 : -18'sd1;
+    assign step_q  = (d_q ^ tag_wait.second_half) ? 18'sd1 : -18'sd1;
+    assign total_i = (tag_wait.first ? 18'sd0 : count_i) + step_i;
+    assign total_q = (tag_wait.first ? 18'sd0 : count_q) + step_q;
+
+    // words 2k and 2k + 1 from the first window, 16 + 2k and 17 + 2k from the swapped one
+    logic       store_i, store_q;
+    logic [4:0] address_i, address_q;
+    assign store_i   = tag_wait.valid && tag_wait.last;
+    assign store_q   = store_i && tag_wait.dual;
+    assign address_i = {tag_wait.second && tag_wait.dual, tag_wait.harmonic, tag_wait.second};
+    assign address_q = {tag_wait.second, tag_wait.harmonic, !tag_wait.second};
+
+    // addresses 0 to 9 in words 0 to 9, addresses 16 to 25 in words 10 to 19
+    logic [2*WORDS-1:0][17:0] stored, stored_next;
+    always_comb begin
+        stored_next = stored;
+        for (int word = 0; word < 2 * WORDS; word++) begin
+            if (store_i && (address_i == 5'(word < WORDS ? word : word + 16 - WORDS)))
+                stored_next[word] = total_i;
+            if (store_q && (address_q == 5'(word < WORDS ? word : word + 16 - WORDS)))
+                stored_next[word] = total_q;
+        end
+        if (accept)
+            stored_next = {2 * WORDS{UNWRITTEN}};
+    end
+
+    logic       address_used;
+    logic [4:0] read_word;
+    assign address_used = (address[3:0] < 4'(WORDS));
+    assign read_word    = address[4] ? {1'b0, address[3:0]} + 5'(WORDS) : {1'b0, address[3:0]};
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            tag_wait    <= '0;
-            count       <= 18'sd0;
-            signature_i <= 18'sd0;
-            signature_q <= 18'sd0;
-            stored      <= '0;
-            readout     <= 18'sd0;
+            tag_wait <= '0;
+            count_i  <= 18'sd0;
+            count_q  <= 18'sd0;
+            stored   <= {2 * WORDS{UNWRITTEN}};
+            readout  <= UNWRITTEN;
         end else begin
             tag_wait <= tag_launch;
 
             // the half-window flip: +d in the first half, -d in the second
             if (tag_wait.valid)
-                count <= total;
+                count_i <= total_i;
+            if (tag_wait.valid && tag_wait.dual)
+                count_q <= total_q;
 
-            // results change once a window, when its last bit is in
-            if (tag_wait.valid && tag_wait.last) begin
-                if (tag_wait.quadrature)
-                    signature_q <= total;
-                else
-                    signature_i <= total;
-                for (int index = 0; index < STORED; index++)
-                    if ({tag_wait.harmonic, tag_wait.quadrature} == 4'(index))
-                        stored[index] <= total;
-            end
+            stored <= stored_next;
 
-            // readout at address 2k for I1k and 2k + 1 for I2k
-            readout <= (address < 4'(STORED)) ? stored[address] : 18'sd0;
+            // A word written on this edge is read at once, because in parallel mode both words
+            // of the window are written on the edge that raises done.
+            readout <= address_used ? stored_next[read_word] : UNWRITTEN;
         end
     end
 
