@@ -30,7 +30,7 @@ xdut vdda 0 inp inn vrefp vrefn vcm ibias clk chop d db sieve_analyzer
 
 .control
 set num_threads=1
-save xdut.outp xdut.outn vcm
+save xdut.xi.outp xdut.xi.outn vcm
 tran 10n 40u 0 20n uic
 let tclk = 1/1.152e6
 .include $ROOT/benches/include/measure_startup.spice

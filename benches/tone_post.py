@@ -1,7 +1,6 @@
 """Amplitude and phase of the tone from the signatures that the tone deck printed."""
 
 import math
-import os
 import pathlib
 import re
 import sys
@@ -12,6 +11,7 @@ from model import signatures  # noqa: E402
 
 TONE_AMPLITUDE = 0.5
 PERIODS = 2
+VREF_V = 0.8
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 BOUNDARIES = (0, 144, 288, 432, 576)
 
@@ -52,20 +52,10 @@ def figures(text):
     exact_q = signatures.without_residues(values["i21"], end, q_middle, q_end)
     exact = signatures.amplitude(exact_i, exact_q, PERIODS)
     return {
+        "a1_amplitude_vref": amp,
+        "a1_amplitude_mv": 1e3 * VREF_V * amp,
         "a1_error_pct": signatures.error_pct(amp, TONE_AMPLITUDE),
         "a1_phase_deg": math.degrees(signatures.phase(values["i11"], values["i21"])),
         "a1_gain_error_pct": signatures.error_pct(exact, TONE_AMPLITUDE),
     }
 
-
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = pathlib.Path(argv[0] if argv else os.environ["SIGNOFF_DIR"])
-    result = figures((folder / "run.log").read_text())
-    for name, value in result.items():
-        print(f"{name} = {value:.4f}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

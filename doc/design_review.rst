@@ -61,7 +61,7 @@ Findings on the plan
        count.
      - high
      - The model starts each half window from the transistor run's integrator state and bit.
-     - ``agree`` (rows model_agreement_i11 and model_agreement_i21) at every corner on the tone
+     - ``tone`` (rows model_agreement_i11 and model_agreement_i21) at every corner on the tone
        at 30 degrees, and ``agree_225`` (rows model_agreement_225_i11 and _i21) at tt and ff_cold
        on the tone at 225 degrees. ``tests/test_model.py`` makes a pair of bitstreams with one
        slip across the middle and reads 4 counts raw and 0.04 count corrected.
@@ -262,3 +262,99 @@ Findings while building the model
      - medium
      - The 225 degree tone runs once, inside ``agree_225``, which also prints its fundamental.
      - The run times in the README.
+
+Findings on the second phase
+----------------------------
+
+The plan for the second matched modulator and the on-chip tone generator was reviewed by
+reading the kit's model files, the netlists and the sequencer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 24 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Tone string segments sized by length carry the head resistance of res_high_po (about
+       277 Ohm) that length does not scale. At 0.49 MOhm in all, HD3 reads -43 dBc, HD5 -52 dBc,
+       HD7 -57.5 dBc and the amplitude 2.4% high, and a correction made at 27 C drifts by about
+       12% of itself at -40 C.
+     - high
+     - A string of identical unit devices, each level at the nearest unit boundary, the unit
+       count chosen by a script for the rounding.
+     - Open. The tone generator is not built yet and stands in ``signoff/pending``.
+   * - S2
+     - A 7 um MIM unit mismatches by about 0.40%, so the I and Q gains differ by 0.37% (one
+       sigma) and the worst of 20 seeds by about 0.8%, against the 0.2% first planned.
+     - medium
+     - The two gains are held within 1% over 20 seeds, and the cross-check mode measures every
+       signature on both modulators, whose mean cancels the mismatch to first order.
+     - Rows dual_gain_mismatch and dual_crosscheck_mean (bench ``dual_gain``, 20 seeds at tt,
+       Cs/Cdac of each extracted core into the model).
+   * - S3
+     - A second modulator in every deck, parked or running, nearly doubles every long run, and
+       18 long runs with the generator's rows come to about 340 CPU-minutes.
+     - medium
+     - Single and dual configurations, so the specification's decks keep one modulator. The
+       tone bench prints the model's agreement (one tone a corner). The dual tone runs the
+       parallel mode at three corners and the cross-check at tt, and the dual zero runs at
+       ff_cold.
+     - The CPU time of every bench and of the whole CI in the README.
+   * - S4
+     - In parallel mode both signatures are written on the edge that raises done, so on the
+       shared bus (I until done, Q after) the final I was there for 0 ns, and a deck reading it
+       before done read the reset value 0, which passes the zero rows and the finished check.
+     - medium
+     - Every word is read through the readout address after done, and a word that no window
+       has written since the last accepted start reads -131072, which no window can produce.
+     - The sequencer bench in every mode (every word no window wrote must read -131072), the
+       reset test at every address, ``tests/test_read_signatures.py`` (words read by index, an
+       unwritten word reads -131072 and fails a zero row), and the finished condition of every
+       analyzer deck, which also asks the words that its mode leaves unwritten to read
+       -131072.
+
+Findings on the drawn core and the model, second reading
+--------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 24 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The agreement bench simulated the same tone deck again at every corner, about 45 of the
+       190 CPU-minutes of a clean-clone CI.
+     - medium
+     - The bench ``tone`` is the command that runs the block benches and the tone deck once
+       and prints the tone's figures with the model's agreement. The rows
+       model_agreement_i11 and _i21 read ``tone.di11`` and ``tone.di21``, and ``agree`` is
+       gone.
+     - The bench times in the README.
+   * - W2
+     - ``make tone`` printed the counts and the amplitude error, but not the amplitude and
+       phase that the analyzer measured.
+     - low
+     - The tone figures include a1_amplitude_vref, a1_amplitude_mv (differential) and
+       a1_phase_deg.
+     - ``tests/test_tone_post.py`` (400 mV for 0.5 Vref).
+   * - W3
+     - ``make check`` stopped at the first configuration that failed, so a failing analyzer
+       run hid the verdict of the drawn core.
+     - low
+     - Every configuration runs, and the target fails afterwards if any failed.
+     - The CI log, which holds both verdicts.
+   * - W4
+     - ``dac_step_weight`` had its three attempts recorded in the design notes but not in the
+       row, so it could not be printed as out of reach.
+     - low
+     - The row carries ``out_of_reach`` with the records of the three attempts.
+     - ``signoff run`` prints the row unmet with its figures.
+

@@ -13,7 +13,7 @@ import tone_post  # noqa: E402
 from model import agreement, blocks, modulator, parameters  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-TOP = "cells/sieve_analyzer.spice"
+TOPS = ".include $ROOT/benches/include/tops.spice"
 TONE_AMPLITUDE = 0.5
 PERIODS = 2
 HALF = PERIODS * 144 // 2
@@ -21,9 +21,9 @@ STARTS = (0, HALF, 2 * HALF, 3 * HALF, 4 * HALF)
 
 
 def tone_deck(path, header, netlist):
-    """The tone deck with the corner and the listed cells, and the analyzer top that holds them."""
+    """The tone deck with the corner and the listed cells, and the tops that hold them."""
     title, _, body = blocks.deck(path.read_text(), header, netlist).partition("\n")
-    return f"{title}\n.include {ROOT / TOP}\n{body}"
+    return f"{title}\n{blocks.expand(TOPS)}\n{body}"
 
 
 def tone_deck_parameters(text):

@@ -52,6 +52,9 @@ def test_known_counts():
     result = tone_post.figures("\n".join(text))
     assert result["a1_error_pct"] == pytest.approx(0.03, abs=0.05)
     assert result["a1_phase_deg"] == pytest.approx(31.3, abs=0.2)
+    # 0.5 Vref of 0.8 V is 400 mV differential
+    assert result["a1_amplitude_vref"] == pytest.approx(0.5001, abs=0.0003)
+    assert result["a1_amplitude_mv"] == pytest.approx(400.1, abs=0.3)
     text[1], text[2] = "i11 = 60", "i21 = -34"
     assert tone_post.figures("\n".join(text))["a1_error_pct"] == pytest.approx(-50.0, abs=0.5)
     text[1], text[2] = "i11 = 119", "i21 = 69"
@@ -99,8 +102,3 @@ def test_garbled_values_fail(text):
 def test_printed_twice_fails():
     with pytest.raises(ValueError):
         tone_post.figures(synthetic_log() + "i11 = 3\n")
-
-
-def test_missing_log_fails(tmp_path):
-    with pytest.raises(FileNotFoundError):
-        tone_post.main([str(tmp_path)])

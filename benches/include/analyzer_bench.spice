@@ -1,56 +1,9 @@
-* Analyzer with its sequencer, fed as on chip. The deck sets tone_amp (differential, V) and
-* tone_phase (degrees at the first sample of the window).
-.include $ROOT/benches/include/cells.spice
-
-.param tclk={1/1.152e6}
-.param vcm_level=0.85
-
-* start is already high when reset lets go, so sample 0 of the window is launched on the
-* first falling edge out of reset (edge 10) and taken when phi1 ends at edge 11
-.param first_sample={11.5*tclk}
-.param source_phase={tone_phase - 360*first_sample/(144*tclk)}
-
-* supply, references and bias
-vdda vdda 0 {vdd}
-vrefp refp_source 0 1.25
-rrefp refp_source vrefp 50
-crefp vrefp 0 100p
-vrefn refn_source 0 0.45
-rrefn refn_source vrefn 50
-crefn vrefn 0 100p
-vcm vcm_source 0 {vcm_level}
-rcm vcm_source vcm 50
-ccm vcm 0 100p
-vbias bias_rail 0 {vdd}
-ibias bias_rail ibias 5u
-rbias ibias 0 10meg
-
-* clock, 0.5 ns edges through 100 ohm
-vclk clk_source 0 pulse(0 {vdd} 0 0.5n 0.5n {tclk/2-0.5n} {tclk})
-rclk clk_source clk 100
-
-* tone, locked to the clock, through 1 kohm a side
-vinp inp_source 0 sin({vcm_level} {tone_amp/2} {1.152e6/144} 0 0 {source_phase})
-rinp inp_source inp 1k
-vinn inn_source 0 sin({vcm_level} {tone_amp/2} {1.152e6/144} 0 0 {source_phase+180})
-rinn inn_source inn 1k
+* Single analyzer with its sequencer in the time-shared mode, the only one it has
+.include $ROOT/benches/include/analyzer_sources.spice
 
 xdut vdda 0 inp inn vrefp vrefn vcm ibias clk chop d db sieve_analyzer
 
-* sequencer through d_cosim, held in reset for 10 clocks while the analog settles
-vreset reset_source 0 pwl(0 0 {10.2*tclk} 0 {10.2*tclk+1n} {vdd})
-vstart start_source 0 pwl(0 0 {9.2*tclk} 0 {9.2*tclk+1n} {vdd} {11.2*tclk} {vdd} {11.2*tclk+1n} 0)
-abridge_in [clk reset_source start_source d] [clk_d reset_d start_d d_d] bridge_in
-.model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n)
-asequencer [clk_d reset_d start_d d_d] [chop_d busy_d done_d error_d
-+ s17 s16 s15 s14 s13 s12 s11 s10 s9 s8 s7 s6 s5 s4 s3 s2 s1 s0] sequencer
+* modulator Q's bit input of the sequencer is tied low
+vdq dq 0 0
 .model sequencer d_cosim simulation="ivlng"
-+ sim_args=["$ROOT/build/rtl/sieve_cosim.vvp" "+harmonic=1" "+periods=2"]
-abridge_chop [chop_d] [chop_a] bridge_chop
-.model bridge_chop dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
-rchop chop_a chop 1k
-
-* signature bus, I until the sequencer is done and Q after, one volt a set bit
-abridge_sig [done_d s17 s16 s15 s14 s13 s12 s11 s10 s9 s8 s7 s6 s5 s4 s3 s2 s1 s0]
-+ [done v17 v16 v15 v14 v13 v12 v11 v10 v9 v8 v7 v6 v5 v4 v3 v2 v1 v0] bridge_sig
-.model bridge_sig dac_bridge(out_low=0 out_high=1 t_rise=1n t_fall=1n)
++ sim_args=["$ROOT/build/rtl/sieve_cosim.vvp" "+mode=0" "+harmonic=1" "+periods=2"]

@@ -1,5 +1,5 @@
 * every block of the analyzer; signoff drops the listed leaves and supplies its own copies
-.include $ROOT/cells/sieve_analyzer.spice
+.include $ROOT/benches/include/tops.spice
 .include $ROOT/cells/sieve_core.spice
 .include $ROOT/cells/sieve_chopper.spice
 .include $ROOT/cells/sieve_dac.spice

@@ -1,7 +1,7 @@
 * the first end of phi2 after which the output common mode stays within 20 mV of VCM, read at
-* every clock from the sixth to the 45th; reads v(xdut.outp), v(xdut.outn), v(vcm) and tclk,
+* every clock from the sixth to the 45th; reads v(xdut.xi.outp), v(xdut.xi.outn), v(vcm) and tclk,
 * leaves settled_at in us, 40 if it never settles
-let ocm_error = abs(0.5*(v(xdut.outp) + v(xdut.outn)) - v(vcm))
+let ocm_error = abs(0.5*(v(xdut.xi.outp) + v(xdut.xi.outn)) - v(vcm))
 
 * the common mode is read at the end of every phi2 after the ramp
 let settled_at = -1

@@ -1,31 +1,54 @@
-* two's complement readout of the signature bus: I in the middle of the quadrature window
-* (clock 440), Q at the end of the run
+* Signature words through the readout address after done. The wrapper shows its four words
+* (2k, 2k+1, 16+2k, 17+2k) one a clock from done on, and each is read in mid clock while the
+* word bus names it. The deck sets window_end, the time at which its last bit is counted.
 let tclk = 1/1.152e6
-let last = length(time) - 1
-let time_i = 440*tclk
-let done_at_i = 1
-meas tran done_at_i find v(done) at=$&time_i
-let i11 = 0
-let i21 = 0
-let weight = 1
-foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
-  let level_i = -1
-  meas tran level_i find v(v$bit) at=$&time_i
-  let value_i = level_i gt 0.5
-  let value_q = v(v$bit)[last] gt 0.5
-  if $bit eq 17
-    let weight = -weight
+let done_at = -1
+meas tran done_at when v(done)=0.5 rise=1
+let word_0 = 0
+let word_1 = 0
+let word_2 = 0
+let word_3 = 0
+let seen_0 = 0
+let seen_1 = 0
+let seen_2 = 0
+let seen_3 = 0
+foreach clock 1 2 3 4 5 6
+  let when_read = done_at + ($clock + 0.5)*tclk
+  let level_w1 = -1
+  meas tran level_w1 find v(word1) at=$&when_read
+  let level_w0 = -1
+  meas tran level_w0 find v(word0) at=$&when_read
+  let index = 2*(level_w1 gt 0.5) + (level_w0 gt 0.5)
+  let value = 0
+  let weight = 1
+  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
+    let level_bit = -1
+    meas tran level_bit find v(v$bit) at=$&when_read
+    if $bit eq 17
+      let weight = -weight
+    end
+    let value = value + weight*(level_bit gt 0.5)
+    let weight = 2*weight
   end
-  let i11 = i11 + weight*value_i
-  let i21 = i21 + weight*value_q
-  let weight = 2*weight
+  if (level_w1 lt -0.5) or (level_w0 lt -0.5)
+    let index = -1
+  end
+  if index eq 0
+    let word_0 = value
+    let seen_0 = 1
+  end
+  if index eq 1
+    let word_1 = value
+    let seen_1 = 1
+  end
+  if index eq 2
+    let word_2 = value
+    let seen_2 = 1
+  end
+  if index eq 3
+    let word_3 = value
+    let seen_3 = 1
+  end
 end
-let finished = (v(done)[last] gt 0.5) and (done_at_i lt 0.5)
-
-* share of ones of D over both windows in percent, zero unless the sequencer finished them
-let d_high = v(d) gt v(vdda)/2
-let from_time = 12*tclk
-let to_time = 588*tclk
-let ones = -1
-meas tran ones avg d_high from=$&from_time to=$&to_time
-let ones_pct = 100*ones*finished
+let words_seen = seen_0 + seen_1 + seen_2 + seen_3
+let finished = (done_at gt window_end) and (words_seen eq 4)

@@ -19,6 +19,10 @@ vd d 0 pulse({dearly} {dlate} {0.5*tclk} 1n 1n {0.5*tclk - 2n} {tclk})
 .control
 tran 10n 512u 0 10n
 let tclk = 1/1.152e6
+set modulator = xdut
+set bit_node = d
+set label = ""
+set boundaries = ( 0 144 288 432 576 )
 .include MEASURE
 .endc
 .end

@@ -8,7 +8,11 @@ bp outp 0 v = v(cm) + 0.2
 bn outn 0 v = v(cm) - 0.2
 .ends analyzer_outputs
 
-xdut analyzer_outputs
+.subckt analyzer
+xi analyzer_outputs
+.ends analyzer
+
+xdut analyzer
 vcm vcm 0 0.85
 
 .control

@@ -1,0 +1,33 @@
+dual tone: 0.5 Vref fundamental at 30 degrees, M = 2, parallel mode
+.param tone_amp=0.4 tone_phase=30
+.include $ROOT/benches/include/analyzer_dual_bench.spice
+.model sequencer d_cosim simulation="ivlng"
++ sim_args=["$ROOT/build/rtl/sieve_cosim.vvp" "+mode=1" "+harmonic=1" "+periods=2"]
+
+.control
+set num_threads=1
+option klu
+save done word1 word0 v0 v1 v2 v3 v4 v5 v6 v7 v8 v9 v10 v11 v12 v13 v14 v15 v16 v17 d dq vdda
+save xdut.xi.outp xdut.xi.outn xdut.xq.outp xdut.xq.outn vrefp vrefn
+tran 10n 272u 0 20n
+
+* one window, its last bit counted on edge 300; only the first two words are written
+let tclk = 1/1.152e6
+let window_end = (11 + 288)*tclk
+.include $ROOT/benches/include/read_signatures.spice
+let finished = finished and (word_2 eq -131072) and (word_3 eq -131072)
+echo "finished = $&finished"
+echo "i11 = $&word_0"
+echo "i21 = $&word_1"
+
+set bit_node = d
+set modulator = xdut.xi
+set label = "_i"
+set boundaries = ( 0 144 288 )
+.include $ROOT/benches/include/read_boundaries.spice
+set bit_node = dq
+set modulator = xdut.xq
+set label = "_q"
+.include $ROOT/benches/include/read_boundaries.spice
+.endc
+.end

@@ -1,0 +1,31 @@
+dual zero: inputs at VCM through their source resistors, M = 2, parallel mode
+.param tone_amp=0 tone_phase=0
+.include $ROOT/benches/include/analyzer_dual_bench.spice
+.model sequencer d_cosim simulation="ivlng"
++ sim_args=["$ROOT/build/rtl/sieve_cosim.vvp" "+mode=1" "+harmonic=1" "+periods=2"]
+
+.control
+set num_threads=1
+option klu
+save done word1 word0 v0 v1 v2 v3 v4 v5 v6 v7 v8 v9 v10 v11 v12 v13 v14 v15 v16 v17 d dq vdda
+tran 10n 272u 0 20n
+
+let tclk = 1/1.152e6
+let window_end = (11 + 288)*tclk
+.include $ROOT/benches/include/read_signatures.spice
+let finished = finished and (word_2 eq -131072) and (word_3 eq -131072)
+echo "finished = $&finished"
+echo "i11 = $&word_0"
+echo "i21 = $&word_1"
+
+* share of ones of each modulator over the window
+let from_time = 12*tclk
+let to_time = 300*tclk
+set bit_node = d
+.include $ROOT/benches/include/read_ones.spice
+echo "ones_pct_i = $&ones_pct"
+set bit_node = dq
+.include $ROOT/benches/include/read_ones.spice
+echo "ones_pct_q = $&ones_pct"
+.endc
+.end
