@@ -1,24 +1,7 @@
 step: settling time constant and slew rate of a full-scale integrator step in phi2
 .include $ROOT/benches/include/core_bench.spice
 
-* D alternates from the first cycle, changing in mid phi1
-vdforce dforce 0 pulse(0 {vdd} {tclk/4} 1n 1n {tclk-1n} {2*tclk})
-vdbforce dbforce 0 pulse({vdd} 0 {tclk/4} 1n 1n {tclk-1n} {2*tclk})
-vchop chop_source 0 {vdd}
-rchop chop_source chop 1k
-
-* 0.6 Vref against the DAC from cycle 5 on, the edge of the input range, so each packet is the
-* largest the modulator meets and the output steps between about -0.26 V and +0.25 V. The input
-* moves in mid phi1, because a step in phi2 would couple through the chopper into the summing
-* nodes and read as settling.
-vinp inp_source 0 pwl(0 {vcm_level} {5.25*tclk} {vcm_level} {5.25*tclk+1n} {vcm_level+0.24}
-+ {6.25*tclk} {vcm_level+0.24} {6.25*tclk+1n} {vcm_level-0.24} {7.25*tclk} {vcm_level-0.24}
-+ {7.25*tclk+1n} {vcm_level+0.24} {8.25*tclk} {vcm_level+0.24} {8.25*tclk+1n} {vcm_level-0.24})
-rinp inp_source inp 1k
-vinn inn_source 0 pwl(0 {vcm_level} {5.25*tclk} {vcm_level} {5.25*tclk+1n} {vcm_level-0.24}
-+ {6.25*tclk} {vcm_level-0.24} {6.25*tclk+1n} {vcm_level+0.24} {7.25*tclk} {vcm_level+0.24}
-+ {7.25*tclk+1n} {vcm_level-0.24} {8.25*tclk} {vcm_level-0.24} {8.25*tclk+1n} {vcm_level+0.24})
-rinn inn_source inn 1k
+.include $ROOT/benches/include/settle_stimulus.spice
 
 .control
 set num_threads=1

@@ -5,23 +5,24 @@ iron-sieve is a sine-wave analyzer IP on SKY130 for the built-in self-test of an
 Every device is a 1.8 V device of SKY130, at a supply of 1.62 V to 1.98 V and -40 C to 125 C.
 
 ```
-            VREFP VREFN VCM                      IBIAS
-                 |                                 |
-   INP --+   +---+---------------------------+  +--+--------+
-         +-->| sieve_chopper -> sieve_ota <--|--| sieve_bias|
-   INN --+   | sieve_dac  ---^   (Cf 6 units)|  +-----------+
-             |        sieve_core             |
-             +------+-------------+----------+
-                    | OUTP/OUTN   ^ phases, CP/CPB, DP2...
-                    v             |
-          +-----------------+   +-+--------------+
-          | sieve_comparator|-->| sieve_clockgen |<-- CLK
-          +--------+--------+   +-------+--------+
-                   | D                  ^ CHOP
-                   v                    |
-          +-------------------------------------+
-          | rtl/sieve_sequencer.sv (d_cosim)    |--> signatures I1k, I2k
-          +-------------------------------------+
+                 VREFP VREFN VCM                        IBIAS
+                      |                                   |
+   INP --+   +--------+--------------------------+   +----+-------+
+   INN --+-->| sieve_modulator (xi)              |<--| sieve_bias |
+         |   |  sieve_core: sieve_chopper,       |   +----+-------+
+         |   |    sieve_dac, sieve_ota, Cf       |        |
+         |   |  sieve_comparator, sieve_clockgen |        |   dual
+         |   +---+----------------+--------------+        |   configuration
+         |       | D              ^ CHOP         <- CLK   |   only
+         |   +---+----------------+--------------+        |
+         +-->| sieve_modulator (xq), as xi       |<-------+
+             +---+----------------+--------------+
+                 | DQ             ^ CHOPQ
+                 v                |
+          +-------------------------------------------+
+          | rtl/sieve_sequencer.sv (d_cosim in benches) |--> signatures by readout address
+          | MODE: time-shared, parallel, cross-check    |
+          +-------------------------------------------+
 ```
 
 ## Results
