@@ -4,28 +4,31 @@ module tb_sieve_sequencer;
 
     localparam real PERIOD  = 868.0556;
     localparam real PI      = 3.141592653589793;
-    localparam real GAIN    = 1.5;
     localparam int  SAMPLES = 144;
-    localparam int  STORED  = 10;
-    localparam int  ADDRESSES = 16;
+    localparam int  ADDRESSES = 32;
     localparam int  MAX_CASES = 64;
-    localparam int  MAX_TOKENS = 40;
-    localparam int  FIXED_FIELDS = 16;
+    localparam int  MAX_TOKENS = 48;
+    localparam int  FIXED_FIELDS = 20;
+    localparam int  MAX_RESULTS = 20;
+    localparam logic signed [17:0] UNWRITTEN = 18'sh20000;
 
-    logic clk = 1'b0, rst_n = 1'b0, start = 1'b0, sweep = 1'b0, d = 1'b0;
+    logic clk = 1'b0, rst_n = 1'b0, start = 1'b0, sweep = 1'b0, d = 1'b0, d_q = 1'b0;
+    logic [1:0] mode = 2'd0;
     logic [2:0] harmonic = 3'd1;
     logic [9:0] periods = 10'd2;
-    logic [3:0] address = 4'd0;
-    logic chop, busy, done, error;
-    logic signed [17:0] signature_i, signature_q, readout;
+    logic [4:0] address = 5'd0;
+    logic chop, chop_q, busy, done, error;
+    logic signed [17:0] readout;
 
     sieve_sequencer dut (.*);
 
     always #(PERIOD / 2) clk = ~clk;
 
     integer failures = 0;
+    integer checks = 0;
 
     task automatic check(input string name, input logic ok, input string detail);
+        checks++;
         if (ok !== 1'b1) begin
             failures++;
             $display("FAIL %s: %s", name, detail);
@@ -34,8 +37,9 @@ module tb_sieve_sequencer;
         end
     endtask
 
-    // ideal first-order modulator around the chopper
-    real level = 0.0, offset = 0.0, state = 0.0, sampled = 0.0;
+    // two ideal first-order modulators, each around its own chopper
+    real level = 0.0, gain_i = 1.5, gain_q = 1.5, offset_i = 0.0, offset_q = 0.0;
+    real state_i = 0.0, state_q = 0.0, sampled_i = 0.0, sampled_q = 0.0;
     real amplitude [1:4];
     real phase [1:4];
     integer clocks = 0;
@@ -54,12 +58,16 @@ module tb_sieve_sequencer;
     endfunction
 
     always @(posedge clk) begin
-        d <= (state >= 0.0);
-        sampled <= GAIN * (chop ? 1.0 : -1.0) * tone((clocks - 1) % SAMPLES);
+        d <= (state_i >= 0.0);
+        d_q <= (state_q >= 0.0);
+        sampled_i <= gain_i * (chop ? 1.0 : -1.0) * tone((clocks - 1) % SAMPLES);
+        sampled_q <= gain_q * (chop_q ? 1.0 : -1.0) * tone((clocks - 1) % SAMPLES);
     end
 
     always @(negedge clk) begin
-        #1 state = state + ((sampled + offset) - (d ? 1.0 : -1.0));
+        #1;
+        state_i = (state_i + (sampled_i - (d ? 1.0 : -1.0))) + offset_i;
+        state_q = (state_q + (sampled_q - (d_q ? 1.0 : -1.0))) + offset_q;
     end
 
     integer done_rises = 0, busy_rises = 0, busy_falls = 0;
@@ -69,16 +77,21 @@ module tb_sieve_sequencer;
 
     // table of cases from the model
     string  case_name [0:MAX_CASES-1];
+    integer case_mode [0:MAX_CASES-1];
     integer case_sweep [0:MAX_CASES-1];
     integer case_harmonic [0:MAX_CASES-1];
     integer case_periods [0:MAX_CASES-1];
     integer case_start_at [0:MAX_CASES-1];
     integer case_busy_start [0:MAX_CASES-1];
-    real    case_offset [0:MAX_CASES-1];
+    real    case_gain_i [0:MAX_CASES-1];
+    real    case_offset_i [0:MAX_CASES-1];
+    real    case_gain_q [0:MAX_CASES-1];
+    real    case_offset_q [0:MAX_CASES-1];
     real    case_level [0:MAX_CASES-1];
     real    case_amplitude [0:MAX_CASES-1][1:4];
     real    case_phase [0:MAX_CASES-1][1:4];
-    integer case_expected [0:MAX_CASES-1][0:STORED-1];
+    integer case_results [0:MAX_CASES-1];
+    integer case_expected [0:MAX_CASES-1][0:MAX_RESULTS-1];
     integer cases = 0;
 
     string  tokens [0:MAX_TOKENS-1];
@@ -146,6 +159,15 @@ module tb_sieve_sequencer;
         return $bitstoreal(value);
     endfunction
 
+    // readout address of result j, in the order the model writes them
+    function automatic integer result_address(input integer mode_value, input integer sweep_value,
+                                              input integer k_value, input integer j);
+        integer per_k, k;
+        per_k = (mode_value == 2) ? 4 : 2;
+        k = sweep_value ? j / per_k : k_value;
+        return (j % per_k < 2) ? 2 * k + j % per_k : 16 + 2 * k + j % per_k - 2;
+    endfunction
+
     // a row that is not read exactly counts as a failure and is not run
     task automatic read_row(input integer line_number);
         string  problem;
@@ -158,19 +180,21 @@ module tb_sieve_sequencer;
         else if (!is_name(tokens[0]))
             problem = $sformatf("name %s", tokens[0]);
         else begin
-            for (int i = 1; i < 6; i++)
+            for (int i = 1; i < 7; i++)
                 if (problem == "" && !is_integer(tokens[i]))
                     problem = $sformatf("field %0d is %s", i + 1, tokens[i]);
-            for (int i = 6; i < FIXED_FIELDS; i++)
+            for (int i = 7; i < FIXED_FIELDS; i++)
                 if (problem == "" && !is_bits(tokens[i]))
                     problem = $sformatf("field %0d is %s", i + 1, tokens[i]);
         end
 
         if (problem == "") begin
-            if (tokens[1] != "0" && tokens[1] != "1")
-                problem = $sformatf("sweep is %s", tokens[1]);
+            if (tokens[1] != "0" && tokens[1] != "1" && tokens[1] != "2")
+                problem = $sformatf("mode is %s", tokens[1]);
+            else if (tokens[2] != "0" && tokens[2] != "1")
+                problem = $sformatf("sweep is %s", tokens[2]);
             else begin
-                results = (tokens[1] == "1") ? STORED : 2;
+                results = ((tokens[2] == "1") ? 5 : 1) * ((tokens[1] == "2") ? 4 : 2);
                 if (token_count != FIXED_FIELDS + results)
                     problem = $sformatf("%0d fields for %0d signatures", token_count, results);
                 for (int i = FIXED_FIELDS; i < token_count && i < MAX_TOKENS; i++)
@@ -184,24 +208,33 @@ module tb_sieve_sequencer;
 
         if (problem == "") begin
             case_name[cases]       = tokens[0];
-            case_sweep[cases]      = to_integer(tokens[1]);
-            case_harmonic[cases]   = to_integer(tokens[2]);
-            case_periods[cases]    = to_integer(tokens[3]);
-            case_start_at[cases]   = to_integer(tokens[4]);
-            case_busy_start[cases] = to_integer(tokens[5]);
-            case_offset[cases]     = to_real(tokens[6]);
-            case_level[cases]      = to_real(tokens[7]);
+            case_mode[cases]       = to_integer(tokens[1]);
+            case_sweep[cases]      = to_integer(tokens[2]);
+            case_harmonic[cases]   = to_integer(tokens[3]);
+            case_periods[cases]    = to_integer(tokens[4]);
+            case_start_at[cases]   = to_integer(tokens[5]);
+            case_busy_start[cases] = to_integer(tokens[6]);
+            case_gain_i[cases]     = to_real(tokens[7]);
+            case_offset_i[cases]   = to_real(tokens[8]);
+            case_gain_q[cases]     = to_real(tokens[9]);
+            case_offset_q[cases]   = to_real(tokens[10]);
+            case_level[cases]      = to_real(tokens[11]);
             for (int k = 1; k <= 4; k++) begin
-                case_amplitude[cases][k] = to_real(tokens[6 + 2 * k]);
-                case_phase[cases][k]     = to_real(tokens[7 + 2 * k]);
+                case_amplitude[cases][k] = to_real(tokens[10 + 2 * k]);
+                case_phase[cases][k]     = to_real(tokens[11 + 2 * k]);
             end
-            for (int i = 0; i < STORED; i++)
+            case_results[cases] = results;
+            for (int i = 0; i < MAX_RESULTS; i++)
                 case_expected[cases][i] = (i < results) ? to_integer(tokens[FIXED_FIELDS + i]) : 0;
 
             if (case_harmonic[cases] < 0 || case_harmonic[cases] > (case_sweep[cases] ? 7 : 4)
                 || case_periods[cases] < 2 || case_periods[cases] > 512 || case_periods[cases] % 2
-                || case_start_at[cases] < 0 || case_start_at[cases] >= SAMPLES || case_busy_start[cases] < 0)
+                || case_start_at[cases] < 0 || case_start_at[cases] >= SAMPLES || case_busy_start[cases] < 0
+                || !(case_gain_i[cases] > 0.0) || !(case_gain_q[cases] > 0.0))
                 problem = "settings out of range";
+            for (int i = 0; i < results; i++)
+                if (problem == "" && (case_expected[cases][i] < -73728 || case_expected[cases][i] > 73728))
+                    problem = $sformatf("signature %0d out of range", i + 1);
         end
 
         if (problem == "")
@@ -257,57 +290,80 @@ module tb_sieve_sequencer;
 
     task automatic read_all();
         for (int a = 0; a < ADDRESSES; a++) begin
-            address = a[3:0];
+            address = a[4:0];
             @(negedge clk) #2 readouts[a] = readout;
         end
-        address = 4'd0;
+        address = 5'd0;
     endtask
 
-    function automatic string entry_name(input integer a);
-        return $sformatf("I%0d%0d", a % 2 + 1, a / 2);
+    function automatic string word_name(input integer a);
+        if (a < 16)
+            return $sformatf("I%0d%0d", a % 2 + 1, a / 2);
+        return $sformatf("I%0d%0d swapped", a % 2 + 1, (a - 16) / 2);
     endfunction
 
     task automatic run_case(input integer c);
-        logic signed [17:0] earlier [0:ADDRESSES-1];
-        logic signed [17:0] later [0:ADDRESSES-1];
-        integer start_edge, launch_edge, done_edge, zeroed, k, last_pair, windows, kept, blank;
+        logic signed [17:0] cleared [0:ADDRESSES-1];
+        integer expected [0:ADDRESSES-1];
+        logic   written [0:ADDRESSES-1];
+        integer start_edge, launch_edge, done_edge, zeroed, windows, stale, unwritten, chop_q_low, a;
         string  name;
 
         name = case_name[c];
-        read_all();
-        for (int a = 0; a < ADDRESSES; a++)
-            earlier[a] = readouts[a];
+        check({name, " idle"}, !busy && chop === 1'b1 && chop_q === 1'b1,
+              $sformatf("busy %b chop %b chop_q %b", busy, chop, chop_q));
 
         level = case_level[c];
-        offset = case_offset[c];
+        gain_i = case_gain_i[c];
+        gain_q = case_gain_q[c];
+        offset_i = case_offset_i[c];
+        offset_q = case_offset_q[c];
         for (int h = 1; h <= 4; h++) begin
             amplitude[h] = case_amplitude[c][h];
             phase[h] = case_phase[c][h];
         end
+        mode = case_mode[c][1:0];
         sweep = case_sweep[c][0];
         harmonic = case_harmonic[c][2:0];
         periods = case_periods[c][9:0];
-        windows = case_sweep[c] ? STORED : 2;
+        windows = (case_sweep[c] ? 5 : 1) * ((case_mode[c] == 1) ? 1 : 2);
+
+        for (a = 0; a < ADDRESSES; a++) begin
+            expected[a] = UNWRITTEN;
+            written[a] = 1'b0;
+        end
+        for (int j = 0; j < case_results[c]; j++) begin
+            a = result_address(case_mode[c], case_sweep[c], case_harmonic[c], j);
+            expected[a] = case_expected[c][j];
+            written[a] = 1'b1;
+        end
 
         // start is seen on the edge whose count is start_at, and the window waits for count 0
         while (clocks % SAMPLES != case_start_at[c]) @(negedge clk) #2;
         start_edge = clocks;
         launch_edge = start_edge + (SAMPLES - start_edge % SAMPLES) % SAMPLES;
         done_edge = launch_edge + windows * case_periods[c] * SAMPLES + 1;
+        address = 5'd0;
         start = 1'b1;
         @(negedge clk) #2 start = 1'b0;
+        cleared[0] = readout;
         done_rises = 0;
         busy_falls = 0;
         check({name, " started"}, busy && !done && !error, $sformatf("busy %b done %b error %b", busy, done, error));
 
-        // the model's modulator starts its first window from a zero state
+        // The first 32 clocks read every address, which no window can have written so soon.
         zeroed = 0;
+        chop_q_low = 0;
         while (!(zeroed && done) && clocks < done_edge + 8) begin
+            if (clocks - start_edge < ADDRESSES)
+                address = 5'(clocks - start_edge);
             if (!zeroed && clocks == launch_edge + 1) begin
-                state = 0.0;
+                state_i = 0.0;
+                state_q = 0.0;
                 zeroed = 1;
             end
             if (case_busy_start[c] > 0 && clocks == start_edge + case_busy_start[c]) begin
+                mode = 2'((case_mode[c] + 1) % 3);
                 sweep = !case_sweep[c][0];
                 harmonic = 3'd4;
                 periods = 10'd4;
@@ -316,66 +372,61 @@ module tb_sieve_sequencer;
                 start = 1'b0;
             end
             @(negedge clk) #2;
+            if (clocks - 1 - start_edge < ADDRESSES)
+                cleared[clocks - 1 - start_edge] = readout;
+            if (case_mode[c] == 0 && chop_q !== 1'b1)
+                chop_q_low++;
         end
         start = 1'b0;
+        address = 5'd0;
+
+        stale = 0;
+        for (a = 0; a < ADDRESSES; a++)
+            if (cleared[a] !== UNWRITTEN)
+                stale++;
+        check({name, " cleared by start"}, stale == 0,
+              $sformatf("%0d of 32 addresses read other than -131072 after the start", stale));
+
         // done on the clock that counts the last bit
         check({name, " done"}, done === 1'b1 && clocks == done_edge + 1,
               $sformatf("done %b on clock %0d after start, expected on %0d", done, clocks - 1 - start_edge,
                         done_edge - start_edge));
+        if (case_mode[c] == 0)
+            check({name, " chop_q held high"}, chop_q_low == 0,
+                  $sformatf("chop_q low on %0d clocks", chop_q_low));
 
         // done once, busy throughout
         @(negedge clk) #2;
         check({name, " done once, busy throughout"}, done_rises == 1 && busy_falls == 1 && !error,
               $sformatf("done rose %0d times, busy fell %0d times, error %b", done_rises, busy_falls, error));
 
-        // Signatures must equal the model's exactly (tolerance 0 counts), because this modulator
-        // takes the same doubles and repeats the model's operations in the same order.
+        // Signatures must equal the model's exactly (tolerance 0 counts), because these modulators
+        // take the same doubles and repeat the model's operations in the same order.
         read_all();
-        for (int a = 0; a < ADDRESSES; a++)
-            later[a] = readouts[a];
-        if (case_sweep[c]) begin
-            for (int a = 0; a < STORED; a++)
-                check({name, " ", entry_name(a)}, later[a] == case_expected[c][a],
-                      $sformatf("%0d, model %0d", later[a], case_expected[c][a]));
-            last_pair = 2 * 4;
-        end else begin
-            k = case_harmonic[c];
-            check({name, " ", entry_name(2 * k)}, later[2 * k] == case_expected[c][0],
-                  $sformatf("%0d, model %0d", later[2 * k], case_expected[c][0]));
-            check({name, " ", entry_name(2 * k + 1)}, later[2 * k + 1] == case_expected[c][1],
-                  $sformatf("%0d, model %0d", later[2 * k + 1], case_expected[c][1]));
-            kept = 1;
-            for (int a = 0; a < STORED; a++)
-                if (a / 2 != k && later[a] !== earlier[a])
-                    kept = 0;
-            check({name, " other harmonics kept"}, kept[0], "entries of other k unchanged");
-            last_pair = 0;
+        unwritten = 0;
+        for (a = 0; a < ADDRESSES; a++) begin
+            if (written[a])
+                check({name, " ", word_name(a)}, readouts[a] == expected[a],
+                      $sformatf("%0d, model %0d", readouts[a], expected[a]));
+            else if (readouts[a] !== UNWRITTEN)
+                unwritten++;
         end
-        check({name, " signature_i"}, signature_i == case_expected[c][last_pair],
-              $sformatf("%0d, model %0d", signature_i, case_expected[c][last_pair]));
-        check({name, " signature_q"}, signature_q == case_expected[c][last_pair + 1],
-              $sformatf("%0d, model %0d", signature_q, case_expected[c][last_pair + 1]));
-        blank = 1;
-        for (int a = STORED; a < ADDRESSES; a++)
-            if (later[a] !== 18'sd0)
-                blank = 0;
-        check({name, " unused addresses"}, blank[0], "addresses 10 to 15 read 0");
+        check({name, " unwritten words"}, unwritten == 0,
+              $sformatf("%0d words that no window wrote read other than -131072", unwritten));
     endtask
 
-    task automatic refuse(input logic sweep_mode, input logic [2:0] k, input logic [9:0] m);
+    task automatic refuse(input logic [1:0] mode_value, input logic sweep_value, input logic [2:0] k,
+                          input logic [9:0] m);
         logic signed [17:0] earlier [0:ADDRESSES-1];
-        logic signed [17:0] later [0:ADDRESSES-1];
-        logic signed [17:0] held_i, held_q;
         integer same;
         string  name;
 
-        name = $sformatf("refused sweep %0d, k = %0d, M = %0d", sweep_mode, k, m);
+        name = $sformatf("refused mode %0d, sweep %0d, k = %0d, M = %0d", mode_value, sweep_value, k, m);
         read_all();
         for (int a = 0; a < ADDRESSES; a++)
             earlier[a] = readouts[a];
-        held_i = signature_i;
-        held_q = signature_q;
-        sweep = sweep_mode;
+        mode = mode_value;
+        sweep = sweep_value;
         harmonic = k;
         periods = m;
         busy_rises = 0;
@@ -384,16 +435,15 @@ module tb_sieve_sequencer;
         check({name, ", flagged"}, error && !busy && !done, $sformatf("error %b busy %b done %b", error, busy, done));
 
         repeat (2 * SAMPLES) @(negedge clk);
-        #2 read_all();
+        #2 check({name, ", choppers idle"}, chop === 1'b1 && chop_q === 1'b1,
+                 $sformatf("chop %b chop_q %b", chop, chop_q));
+        read_all();
+        same = 1;
         for (int a = 0; a < ADDRESSES; a++)
-            later[a] = readouts[a];
-        same = (signature_i === held_i) && (signature_q === held_q);
-        for (int a = 0; a < ADDRESSES; a++)
-            if (later[a] !== earlier[a])
+            if (readouts[a] !== earlier[a])
                 same = 0;
         check({name, ", nothing counted"}, same[0] && busy_rises == 0 && error,
-              $sformatf("busy rose %0d times, %0s", busy_rises,
-                        same ? "results kept" : "results changed"));
+              $sformatf("busy rose %0d times, %0s", busy_rises, same ? "words kept" : "words changed"));
     endtask
 
     initial begin
@@ -410,16 +460,26 @@ module tb_sieve_sequencer;
             run_case(c);
 
         // bad settings
-        refuse(1'b0, 3'd5, 10'd2);
-        refuse(1'b0, 3'd7, 10'd4);
-        refuse(1'b0, 3'd1, 10'd3);
-        refuse(1'b0, 3'd1, 10'd0);
-        refuse(1'b0, 3'd2, 10'd514);
-        refuse(1'b0, 3'd0, 10'd1023);
-        refuse(1'b1, 3'd0, 10'd5);
-        refuse(1'b1, 3'd3, 10'd0);
+        refuse(2'd0, 1'b0, 3'd5, 10'd2);
+        refuse(2'd0, 1'b0, 3'd7, 10'd4);
+        refuse(2'd0, 1'b0, 3'd1, 10'd3);
+        refuse(2'd0, 1'b0, 3'd1, 10'd0);
+        refuse(2'd0, 1'b0, 3'd2, 10'd514);
+        refuse(2'd0, 1'b0, 3'd0, 10'd1023);
+        refuse(2'd0, 1'b1, 3'd0, 10'd5);
+        refuse(2'd0, 1'b1, 3'd3, 10'd0);
+        refuse(2'd1, 1'b0, 3'd5, 10'd2);
+        refuse(2'd1, 1'b1, 3'd0, 10'd7);
+        refuse(2'd2, 1'b0, 3'd6, 10'd4);
+        refuse(2'd2, 1'b0, 3'd1, 10'd514);
+
+        // mode 3, with settings that are good otherwise
+        refuse(2'd3, 1'b0, 3'd1, 10'd2);
+        refuse(2'd3, 1'b1, 3'd0, 10'd4);
+        refuse(2'd3, 1'b0, 3'd0, 10'd512);
 
         // a good start clears the error
+        mode = 2'd1;
         sweep = 1'b0;
         harmonic = 3'd1;
         periods = 10'd2;
@@ -427,7 +487,7 @@ module tb_sieve_sequencer;
         @(negedge clk) #2 start = 1'b0;
         check("good start after a refused one", busy && !error, $sformatf("busy %b error %b", busy, error));
 
-        $display("sequencer bench: %0d failures", failures);
+        $display("sequencer bench: %0d checks, %0d failures", checks, failures);
         $display("failures = %0d", failures);
         $finish;
     end
