@@ -36,3 +36,19 @@ $(OUT)/tb_sieve_sequencer_reset.vvp: sieve_sequencer.sv tb/tb_sieve_sequencer_re
 	$(IVERILOG) -g2012 -o $@ sieve_sequencer.sv tb/tb_sieve_sequencer_reset.sv
 
 .PHONY: table bench reset
+
+# the d_cosim wrapper's word timing in each mode
+COSIM_RUNS := 0:1:2 1:1:2 2:1:2 1:4:4 2:0:2 0:3:4
+
+cosim: $(OUT)/tb_sieve_cosim.vvp
+	@for run in $(COSIM_RUNS); do \
+		set -- $$(echo $$run | tr : ' '); \
+		vvp -n $< +mode=$$1 +harmonic=$$2 +periods=$$3 > $(OUT)/cosim_$$1_$$2_$$3.log; \
+		status=$$?; grep -v '^ok' $(OUT)/cosim_$$1_$$2_$$3.log; [ $$status -eq 0 ] || exit 1; \
+	done
+
+$(OUT)/tb_sieve_cosim.vvp: sieve_sequencer.sv sieve_cosim.sv tb/tb_sieve_cosim.sv
+	mkdir -p $(OUT)
+	$(IVERILOG) -g2012 -o $@ sieve_sequencer.sv sieve_cosim.sv tb/tb_sieve_cosim.sv
+
+.PHONY: cosim

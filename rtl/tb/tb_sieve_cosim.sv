@@ -1,0 +1,149 @@
+`timescale 1ns / 1ps
+
+module tb_sieve_cosim;
+
+    localparam real PERIOD = 868.0556;
+    localparam int  EDGES = 12;
+    localparam logic signed [17:0] UNWRITTEN = 18'sh20000;
+
+    logic clk = 1'b0, rst_n = 1'b0, start = 1'b0, d = 1'b0, d_q = 1'b0;
+    logic [24:0] out_bits;
+
+    sieve_cosim dut (.in_bits({clk, rst_n, start, d, d_q}), .out_bits(out_bits));
+
+    logic chop, chop_q, busy, done, error;
+    logic [1:0] word;
+    logic signed [17:0] readout;
+    assign {chop, chop_q, busy, done, error, word, readout} = out_bits;
+
+    // the same sequencer on its own, read through its address afterwards
+    integer mode_arg, harmonic_arg, periods_arg;
+    logic [4:0] address = 5'd0;
+    logic reference_chop, reference_chop_q, reference_busy, reference_done, reference_error;
+    logic signed [17:0] reference_readout;
+
+    initial begin
+        if (!$value$plusargs("mode=%d", mode_arg) || !$value$plusargs("harmonic=%d", harmonic_arg)
+            || !$value$plusargs("periods=%d", periods_arg))
+            $fatal(1, "tb_sieve_cosim needs +mode=N, +harmonic=K and +periods=M");
+    end
+
+    sieve_sequencer reference (
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .start    (start),
+        .mode     (mode_arg[1:0]),
+        .sweep    (1'b0),
+        .harmonic (harmonic_arg[2:0]),
+        .periods  (periods_arg[9:0]),
+        .address  (address),
+        .d        (d),
+        .d_q      (d_q),
+        .chop     (reference_chop),
+        .chop_q   (reference_chop_q),
+        .busy     (reference_busy),
+        .done     (reference_done),
+        .error    (reference_error),
+        .readout  (reference_readout)
+    );
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    // random bits, unlike for the two modulators
+    integer seed = 11;
+    always @(posedge clk) begin
+        d <= $random(seed);
+        d_q <= $random(seed);
+    end
+
+    integer failures = 0, checks = 0;
+
+    task automatic check(input string name, input logic ok, input string detail);
+        checks++;
+        if (ok !== 1'b1) begin
+            failures++;
+            $display("FAIL %s: %s", name, detail);
+        end else begin
+            $display("ok   %s: %s", name, detail);
+        end
+    endtask
+
+    logic [1:0]         seen_word [0:EDGES-1];
+    logic signed [17:0] seen_readout [0:EDGES-1];
+    logic signed [17:0] words [0:3];
+    integer mismatches, early, first_seen, clocks;
+    logic dual_written;
+
+    initial begin
+        #1;
+        #(3.3 * PERIOD) rst_n = 1'b1;
+        repeat (50) @(negedge clk);
+        #2 start = 1'b1;
+        @(negedge clk) #2 start = 1'b0;
+        check("started", busy === 1'b1 && error === 1'b0, $sformatf("busy %b error %b", busy, error));
+
+        // before done: the control bits follow the sequencer and word stays 0
+        mismatches = 0;
+        early = 0;
+        clocks = 0;
+        while (done !== 1'b1 && clocks < 2 * 512 * 144 + 300) begin
+            if ({chop, chop_q, busy, done, error}
+                !== {reference_chop, reference_chop_q, reference_busy, reference_done, reference_error})
+                mismatches++;
+            if (word !== 2'd0)
+                early++;
+            @(negedge clk) #2;
+            clocks++;
+        end
+        check("done", done === 1'b1, $sformatf("done %b after %0d clocks", done, clocks));
+        check("word before done", early == 0, $sformatf("word other than 0 on %0d clocks", early));
+
+        // edge E, on which done rises, and the edges after it
+        for (int edge_index = 0; edge_index < EDGES; edge_index++) begin
+            seen_word[edge_index] = word;
+            seen_readout[edge_index] = readout;
+            if ({chop, chop_q, busy, done, error}
+                !== {reference_chop, reference_chop_q, reference_busy, reference_done, reference_error})
+                mismatches++;
+            @(negedge clk) #2;
+        end
+        check("control bits", mismatches == 0, $sformatf("%0d clocks differ from the sequencer", mismatches));
+
+        // the four words through the sequencer's own address
+        for (int w = 0; w < 4; w++) begin
+            address = {w[1], harmonic_arg[2:0], w[0]};
+            @(negedge clk) #2 words[w] = reference_readout;
+        end
+
+        for (int edge_index = 0; edge_index < EDGES; edge_index++)
+            check($sformatf("edge E + %0d", edge_index),
+                  seen_word[edge_index] === 2'(edge_index % 4) && seen_readout[edge_index] === words[edge_index % 4],
+                  $sformatf("word %0d readout %0d, expected word %0d readout %0d", seen_word[edge_index],
+                            seen_readout[edge_index], edge_index % 4, words[edge_index % 4]));
+        for (int w = 0; w < 4; w++) begin
+            first_seen = -1;
+            for (int edge_index = EDGES - 1; edge_index >= 0; edge_index--)
+                if (seen_word[edge_index] === 2'(w))
+                    first_seen = edge_index;
+            check($sformatf("word %0d first on", w), first_seen == w,
+                  $sformatf("edge E + %0d, expected E + %0d", first_seen, w));
+        end
+
+        check("words 0 and 1 written", words[0] !== UNWRITTEN && words[1] !== UNWRITTEN,
+              $sformatf("%0d, %0d", words[0], words[1]));
+        dual_written = words[2] !== UNWRITTEN && words[3] !== UNWRITTEN;
+        if (mode_arg == 2)
+            check("words 2 and 3 written", dual_written, $sformatf("%0d, %0d", words[2], words[3]));
+        else
+            check("words 2 and 3 unwritten", words[2] === UNWRITTEN && words[3] === UNWRITTEN,
+                  $sformatf("%0d, %0d", words[2], words[3]));
+
+        $display("cosim wrapper, mode %0d, k = %0d, M = %0d: %0d checks, %0d failures", mode_arg,
+                 harmonic_arg, periods_arg, checks, failures);
+        $display("failures = %0d", failures);
+        if (failures != 0)
+            $fatal(1, "cosim wrapper test failed");
+        $finish;
+    end
+
+endmodule
