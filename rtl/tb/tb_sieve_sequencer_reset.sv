@@ -3,34 +3,49 @@
 module tb_sieve_sequencer_reset;
 
     localparam real PERIOD = 868.0556;
-    localparam int  ADDRESSES = 16;
+    localparam int  ADDRESSES = 32;
+    localparam logic signed [17:0] UNWRITTEN = 18'sh20000;
 
-    logic clk = 1'b0, rst_n = 1'b1, start = 1'b0, sweep = 1'b0, d = 1'b0;
+    logic clk = 1'b0, rst_n = 1'b1, start = 1'b0, sweep = 1'b0, d = 1'b0, d_q = 1'b0;
+    logic [1:0] mode = 2'd0;
     logic [2:0] harmonic = 3'd1;
     logic [9:0] periods = 10'd2;
-    logic [3:0] address = 4'd0;
-    logic chop, busy, done, error;
-    logic signed [17:0] signature_i, signature_q, readout;
+    logic [4:0] address = 5'd0;
+    logic chop, chop_q, busy, done, error;
+    logic signed [17:0] readout;
 
     sieve_sequencer dut (.*);
 
     always #(PERIOD / 2) clk = ~clk;
 
     integer unknown = 0;
+    integer wrong = 0;
     integer checks = 0;
     integer seed = 7;
 
     task automatic check_known(input string when);
         checks++;
-        if ((^{chop, busy, done, error, signature_i, signature_q, readout}) === 1'bx) begin
+        if ((^{chop, chop_q, busy, done, error, readout}) === 1'bx) begin
             unknown++;
-            $display("unknown output %s, address %0d, at %0t: chop %b busy %b done %b error %b i %h q %h readout %h",
-                     when, address, $time, chop, busy, done, error, signature_i, signature_q, readout);
+            $display("unknown output %s, address %0d, at %0t: chop %b chop_q %b busy %b done %b error %b readout %h",
+                     when, address, $time, chop, chop_q, busy, done, error, readout);
         end
     endtask
 
-    // random bits from the modulator
-    always @(posedge clk) d <= $random(seed);
+    // the values that reset leaves, until the next start
+    task automatic check_reset_values(input string when);
+        if ({chop, chop_q, busy, done, error} !== 5'b11000 || readout !== UNWRITTEN) begin
+            wrong++;
+            $display("wrong value %s, address %0d, at %0t: chop %b chop_q %b busy %b done %b error %b readout %0d",
+                     when, address, $time, chop, chop_q, busy, done, error, readout);
+        end
+    endtask
+
+    // random bits from both modulators
+    always @(posedge clk) begin
+        d <= $random(seed);
+        d_q <= $random(seed);
+    end
 
     // the sequencer's sample count
     integer clocks = 0;
@@ -39,7 +54,9 @@ module tb_sieve_sequencer_reset;
         else clocks <= clocks + 1;
 
     // start seen on count 0 when aligned, so the windows begin on that clock
-    task automatic launch(input logic aligned, input logic sweep_mode, input logic [2:0] k, input logic [9:0] m);
+    task automatic launch(input logic aligned, input logic [1:0] mode_value, input logic sweep_mode,
+                          input logic [2:0] k, input logic [9:0] m);
+        mode = mode_value;
         sweep = sweep_mode;
         harmonic = k;
         periods = m;
@@ -55,13 +72,16 @@ module tb_sieve_sequencer_reset;
         earlier = unknown;
         rst_n = 1'b0;
         #1 check_known({when, ", in reset"});
+        check_reset_values({when, ", in reset"});
         @(negedge clk) #1 check_known({when, ", clock edge in reset"});
+        check_reset_values({when, ", clock edge in reset"});
         #(PERIOD / 3) rst_n = 1'b1;
         for (int a = 0; a < ADDRESSES; a++) begin
-            address = a[3:0];
+            address = a[4:0];
             @(negedge clk) #1 check_known({when, ", after reset"});
+            check_reset_values({when, ", after reset"});
         end
-        address = 4'd0;
+        address = 5'd0;
         $display("reset %s: %0d unknown", when, unknown - earlier);
     endtask
 
@@ -70,48 +90,69 @@ module tb_sieve_sequencer_reset;
         #(PERIOD * 0.3) reset_now("at power-up");
 
         // idle after a finished measurement
-        launch(1'b1, 1'b0, 3'd1, 10'd2);
+        launch(1'b1, 2'd0, 1'b0, 3'd1, 10'd2);
         wait (done);
         repeat (10) @(negedge clk);
         #5 reset_now("when idle");
 
         // waiting for count 0, from a start seen on count 51
         while (clocks % 144 != 50) @(negedge clk) #2;
-        launch(1'b0, 1'b0, 3'd3, 10'd2);
+        launch(1'b0, 2'd0, 1'b0, 3'd3, 10'd2);
         repeat (20) @(negedge clk);
         #5 reset_now("while armed");
 
         // single measurement, in the quadrature window
-        launch(1'b1, 1'b0, 3'd2, 10'd4);
+        launch(1'b1, 2'd0, 1'b0, 3'd2, 10'd4);
         repeat (700) @(negedge clk);
         #5 reset_now("mid window");
 
         // sweep, in the windows of k = 2
-        launch(1'b1, 1'b1, 3'd0, 10'd2);
+        launch(1'b1, 2'd0, 1'b1, 3'd0, 10'd2);
         repeat (1400) @(negedge clk);
         #5 reset_now("mid sweep");
 
         // sweep, after its last sample is launched and before done
-        launch(1'b1, 1'b1, 3'd0, 10'd2);
+        launch(1'b1, 2'd0, 1'b1, 3'd0, 10'd2);
         repeat (2880) @(negedge clk);
         if (!busy || done)
             $display("sweep ended early: busy %b done %b", busy, done);
         #5 reset_now("at the end of a sweep");
 
         // reset that falls together with a clock edge
-        launch(1'b1, 1'b1, 3'd0, 10'd4);
+        launch(1'b1, 2'd0, 1'b1, 3'd0, 10'd4);
         repeat (2000) @(negedge clk);
         reset_now("on a clock edge, mid sweep");
 
-        // random settings, reset at random times
+        // parallel mode, in its window and after done
+        launch(1'b1, 2'd1, 1'b0, 3'd3, 10'd2);
+        repeat (150) @(negedge clk);
+        #5 reset_now("in a parallel window");
+        launch(1'b1, 2'd1, 1'b0, 3'd1, 10'd2);
+        wait (done);
+        repeat (3) @(negedge clk);
+        #5 reset_now("after a parallel measurement");
+
+        // cross-check mode, in the swapped window and at the end of a sweep
+        launch(1'b1, 2'd2, 1'b0, 3'd2, 10'd2);
+        repeat (400) @(negedge clk);
+        #5 reset_now("in a swapped window");
+        launch(1'b1, 2'd2, 1'b1, 3'd0, 10'd2);
+        repeat (2880) @(negedge clk);
+        if (!busy || done)
+            $display("cross-check sweep ended early: busy %b done %b", busy, done);
+        #5 reset_now("at the end of a cross-check sweep");
+
+        // random settings, mode 3 among them, reset at random times
         for (int round = 0; round < 30; round++) begin
-            launch($urandom(seed) % 2, $urandom(seed) % 2, $urandom(seed) % 8, 2 * ($urandom(seed) % 3 + 1));
+            launch($urandom(seed) % 2, $urandom(seed) % 4, $urandom(seed) % 2, $urandom(seed) % 8,
+                   2 * ($urandom(seed) % 3 + 1));
             repeat ($urandom(seed) % 3000) @(negedge clk);
             #($urandom(seed) % 800) reset_now($sformatf("in random round %0d", round));
         end
 
-        $display("reset test: %0d checks, %0d unknown", checks, unknown);
+        $display("reset test: %0d checks, %0d unknown, %0d wrong values", checks, unknown, wrong);
         $display("unknown_outputs = %0d", unknown);
+        $display("wrong_reset_values = %0d", wrong);
         $finish;
     end
 
