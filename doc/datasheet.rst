@@ -112,11 +112,11 @@ Sequencer registers
 -------------------
 
 The sequencer (``rtl/sieve_sequencer.sv``) takes start, sweep, the harmonic k (0 to 4), M (even,
-2 to 512) and a readout address, and raises done once when its windows are finished. In a sweep
-it measures k = 0 to 4 in turn, ten windows back to back. In single mode it measures one k, and
-this mode serves the transistor benches. Settings outside the ranges raise error and count
-nothing, a start while busy is ignored, and reset clears every output. The stored signatures are
-signed 18-bit values, read out one clock after the address:
+2 to 512) and a readout address, and raises done once when its windows are finished. The single
+configuration holds its mode input at 0 (time-shared). In a sweep it measures k = 0 to 4 in turn,
+ten windows back to back. With sweep low it measures one k, and this serves the transistor
+benches. Settings outside the ranges raise error and count nothing, and a start while busy is
+ignored. The stored signatures are signed 18-bit values, read out one clock after the address:
 
 .. list-table::
    :header-rows: 1
@@ -146,7 +146,8 @@ signed 18-bit values, read out one clock after the address:
      - 9
      - I24
 
-Addresses 10 to 15 read 0. A measurement of one harmonic takes 2 M N + 1 clocks from a start on
+A word that no window has written since reset or the last accepted start reads -131072, which
+no window can produce, and so do the unused addresses. A measurement of one harmonic takes 2 M N + 1 clocks from a start on
 count 0 (0.5 ms at M = 2) and a sweep 10 M N + 1 clocks. The sequencer reference gives the timing
 and the port list in full.
 

@@ -54,9 +54,12 @@ Signature bus of the co-simulation
 The first wrapper gave d_cosim one 40-bit output port. Its Icarus bridge (``ivlng``) in ngspice 45
 drops the bits of a port wider than 32: a test port of 33 bits lost its least significant bit,
 one of 40 bits passed nothing, and a 40-bit port of copies of the clock hung the run. The tone
-deck then read no CHOP at all and signatures of zero, while the modulator ran. The wrapper now
-has a 22-bit output, in which both signatures share one bus (I until the sequencer is done, Q
-after), and the deck reads I in the middle of the quadrature window and Q at the end.
+deck then read no CHOP at all and signatures of zero, while the modulator ran. The wrapper then
+had a 22-bit output, in which both signatures shared one bus (I until the sequencer was done, Q
+after). In parallel mode both signatures are written on the edge that raises done, so the final
+I would be on that bus for no time at all (finding S4). The wrapper now has a 25-bit output that
+shows one stored word at a time, stepped by a word index after done, and a word that no window
+has written reads -131072.
 
 Integrator step per bit
 -----------------------

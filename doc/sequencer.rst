@@ -1,11 +1,12 @@
 Sequencer
 =========
 
-``rtl/sieve_sequencer.sv`` sets the chopper polarity of every sample and counts the modulator's
-bits into signatures. It is clocked on the falling edge of CLK and has one asynchronous reset. A
-modulo-144 sample counter runs from reset and is never restarted by start. Every window begins at
-its count 0 and lasts M tone periods, so the tone keeps its phase from one window to the next and
-from one measurement to the next.
+``rtl/sieve_sequencer.sv`` sets the chopper polarity of every sample and counts the modulators'
+bits into signatures. One netlist serves the single configuration, with modulator I alone, and
+the dual configuration, with modulators I and Q on one clock. It is clocked on the falling edge
+of CLK and has one asynchronous reset. A modulo-144 sample counter runs from reset and is never
+restarted by start. Every window begins at its count 0 and lasts M tone periods, so the tone
+keeps its phase from one window to the next and from one measurement to the next.
 
 Measurements
 ------------
@@ -14,12 +15,37 @@ A start while idle samples the settings and holds them until the measurement end
 is seen on count 0, the first sample is launched on that clock. Otherwise the sequencer waits for
 the next count 0 with busy asserted.
 
-In single mode (sweep low) the sequencer measures the harmonic k in an in-phase window followed
-by a quadrature window. In a sweep (sweep high) it measures k = 0, 1, 2, 3 and 4 in turn, each
-with its two windows, ten windows back to back. The harmonic input is not used in a sweep. For
-k = 0 the square wave is constant, so its two windows both measure the DC level, and I20 is a
-second reading of it over the next M periods. This keeps the sweep an exact repetition of the
-single measurement at the cost of one window in ten.
+The mode input selects the windows of each harmonic k.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 12 60
+
+   * - mode
+     - Name
+     - Windows
+     - Waves
+   * - 0
+     - time-shared
+     - 2
+     - modulator I on the in-phase wave, then modulator I on the quadrature wave
+   * - 1
+     - parallel
+     - 1
+     - modulator I on the in-phase wave and modulator Q on the quadrature wave
+   * - 2
+     - cross-check
+     - 2
+     - as parallel, then modulator I on the quadrature wave and modulator Q on the in-phase wave
+
+The single configuration uses mode 0 only. chop_q is held high while idle and throughout
+time-shared mode, and modulator Q's bit is not counted in that mode.
+
+With sweep low the sequencer measures the harmonic k alone. With sweep high it measures k = 0,
+1, 2, 3 and 4 in turn, each with the windows of its mode, back to back. The harmonic input is not
+used in a sweep. For k = 0 both waves are constant, so every window of k = 0 measures the DC
+level. In time-shared mode I20 is therefore a second reading of it over the next M periods, which
+keeps the sweep an exact repetition of the single measurement at the cost of one window in ten.
 
 busy is asserted for the whole measurement. done is asserted once, on the clock that counts the
 last bit of the last window, and stays asserted until the next accepted or refused start.
@@ -47,6 +73,10 @@ Ports
      - in
      - 1
      - starts a measurement when sampled high while idle
+   * - mode
+     - in
+     - 2
+     - 0 time-shared, 1 parallel, 2 cross-check
    * - sweep
      - in
      - 1
@@ -54,23 +84,31 @@ Ports
    * - harmonic
      - in
      - 3
-     - k in single mode, 0 to 4
+     - k with sweep low, 0 to 4
    * - periods
      - in
      - 10
      - M, even, 2 to 512
    * - address
      - in
-     - 4
-     - selects the stored signature on readout
+     - 5
+     - selects the stored word on readout
    * - d
      - in
      - 1
-     - modulator bit
+     - bit of modulator I
+   * - d_q
+     - in
+     - 1
+     - bit of modulator Q
    * - chop
      - out
      - 1
-     - polarity of the next sample, high while idle
+     - polarity of modulator I's next sample, high while idle
+   * - chop_q
+     - out
+     - 1
+     - polarity of modulator Q's next sample, high while idle and in time-shared mode
    * - busy
      - out
      - 1
@@ -83,132 +121,200 @@ Ports
      - out
      - 1
      - the last start was refused
-   * - signature_i
-     - out
-     - 18
-     - signed, the last in-phase window
-   * - signature_q
-     - out
-     - 18
-     - signed, the last quadrature window
    * - readout
      - out
      - 18
-     - signed, the stored signature at address, one clock after address
+     - signed, the stored word at address, one clock after address
 
-Stored signatures
------------------
+The first version's signature_i and signature_q outputs were removed. Every signature is read
+through the address, and no test or flow step used them.
 
-Each window's signature is written when its last bit is counted, in single mode as well as in a
-sweep. An entry keeps its value until its window is measured again or the sequencer is reset.
-The readout is registered, so it follows the address on the next falling edge.
+Stored words
+------------
+
+Each counter's signature is written when the last bit of its window is counted. The words form
+two banks of ten. The first holds what time-shared mode measures on modulator I and what the
+first window of the other modes measures on both modulators. The second holds the swapped
+window of cross-check mode.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 14 14 36 36
 
    * - Address
      - Signature
-     - Address
-     - Signature
-     - k
-   * - 0
-     - I10
-     - 1
-     - I20
-     - 0
-   * - 2
-     - I11
-     - 3
-     - I21
-     - 1
-   * - 4
-     - I12
-     - 5
-     - I22
-     - 2
-   * - 6
-     - I13
-     - 7
-     - I23
-     - 3
-   * - 8
-     - I14
-     - 9
-     - I24
-     - 4
+     - Time-shared
+     - Parallel and cross-check
+   * - 2k
+     - I1k
+     - modulator I, first window
+     - modulator I, first window
+   * - 2k + 1
+     - I2k
+     - modulator I, second window
+     - modulator Q, first window
+   * - 16 + 2k
+     - I1k
+     - not written
+     - modulator Q, swapped window (cross-check only)
+   * - 17 + 2k
+     - I2k
+     - not written
+     - modulator I, swapped window (cross-check only)
 
-Addresses 10 to 15 read 0. A window of M = 512 reaches at most 73,728 counts, within 18 signed
-bits.
+A word that no window has written since the last accepted start reads -131072 (18'sh20000). No
+window can produce it, because a window of M = 512 reaches at most 73,728 counts. Reset sets
+every word to -131072, and so does every accepted start, so a word left from an earlier
+measurement is never read as a result of the current one. Addresses 10 to 15 and 26 to 31 always
+read -131072. A refused start changes no word.
+
+The readout is registered. On each falling edge it takes the word at the address applied before
+that edge, as the edge leaves it, so a word written on an edge is read on that same edge. This
+matters in parallel mode, where both words of the window are written on the edge that raises done.
 
 Timing
 ------
 
 The polarity of sample n is launched on a falling edge, and its bit is counted two falling edges
 later. The sample is taken in the next phi1 and integrated in the phi2 after it, and the
-comparator decides on the rising edge that follows. The bench and the model use the same
-latency. signature_i changes on the clock that counts the last bit of
-an in-phase window. signature_q changes on the clock that counts the last bit of a quadrature
-window, so at the end of a measurement it changes together with done. The d_cosim wrapper relies
-on this, because it shows signature_i until done and signature_q after.
+comparator decides on the rising edge that follows. Both counters have this latency, and the
+bench and the model use it too.
 
-With start seen on count 0, done is asserted 2MN + 1 clocks after the start clock in single mode
-and 10MN + 1 clocks after it in a sweep (N = 144). A start off count 0 adds the wait for count 0.
+With start seen on count 0, done is asserted W M N + 1 clocks after the start clock, where N =
+144 and W is the number of windows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Mode
+     - W, sweep low
+     - W, sweep high
+   * - time-shared
+     - 2
+     - 10
+   * - parallel
+     - 1
+     - 5
+   * - cross-check
+     - 2
+     - 10
+
+A start off count 0 adds the wait for count 0.
 
 Refused settings and resets
 ---------------------------
 
-A start while idle with k above 4 in single mode, or with M odd, zero or above 512, asserts
-error, leaves busy low and changes no signature. The next accepted start clears error. A start
+A start while idle with mode 3, with k above 4 and sweep low, or with M odd, zero or above 512,
+asserts error, leaves busy low and changes no word. The next accepted start clears error. A start
 while busy, including the wait for count 0, is ignored.
 
-Reset clears every register: chop goes high, busy, done and error low, and both signatures,
-the ten stored entries and the readout to 0.
+Reset sets chop and chop_q high, busy, done and error low, and every stored word and the readout
+to -131072.
 
 Co-simulation wrapper
 ---------------------
 
-``rtl/sieve_cosim.sv`` holds sweep and address low, so the transistor decks run single mode with
-k and M from the plusargs ``+harmonic`` and ``+periods``. Its ports and its output vector are
-those of the single-window sequencer that it replaced.
+``rtl/sieve_cosim.sv`` puts the sequencer behind one input vector and one output vector, because
+vlnggen reorders ports and the Icarus bridge of d_cosim drops the bits of a port wider than 32.
+d_cosim lists nodes most significant bit first. Sweep is held low.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 78
+
+   * - Port
+     - Bits
+     - Contents, most significant first
+   * - in_bits
+     - 5
+     - clk, rst_n, start, d, d_q
+   * - out_bits
+     - 25
+     - chop, chop_q, busy, done, error, word[1:0], readout[17:0]
+
+The plusargs ``+mode=N``, ``+harmonic=K`` and ``+periods=M`` are all required. The wrapper stops
+with ``$fatal`` when one is missing or does not fit its port (mode above 3, k above 7, M above
+1023 or any of them negative), because a wrapped value could be a setting the sequencer accepts.
+Settings that fit but are refused (mode 3, k = 5, M odd) reach the sequencer and assert error.
+
+The wrapper drives the address from a word index w through the words 2k, 2k + 1, 16 + 2k and
+17 + 2k (w = 0 to 3). w is 0 until done. From the falling edge E on which done rises, w steps by
+one on every falling edge and wraps after 3. The output word is the index of the word that
+readout shows, so it lags w by one edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - word
+     - Word
+     - On readout
+   * - 0
+     - 2k, I1k
+     - from edge E to E + 1, and every fourth edge after
+   * - 1
+     - 2k + 1, I2k
+     - from edge E + 1 to E + 2, and every fourth edge after
+   * - 2
+     - 16 + 2k, I1k
+     - from edge E + 2 to E + 3, and every fourth edge after
+   * - 3
+     - 17 + 2k, I2k
+     - from edge E + 3 to E + 4, and every fourth edge after
+
+Before E, word is 0 and readout shows word 0 as it stands, which is -131072 until the window
+that writes it has ended. After done, a deck can therefore read each word whenever word equals
+its index. Words 2 and 3 read -131072 in time-shared and parallel mode.
 
 Verification
 ------------
 
-``make -C rtl bench`` (row sequencer_bench) runs the sequencer in Icarus around an ideal
-first-order modulator written in the testbench. ``model/sequencer_table.py`` first computes the
+``make -C rtl bench`` (row sequencer_bench) runs the sequencer in Icarus around two ideal
+first-order modulators written in the testbench. ``model/sequencer_table.py`` first computes the
 signatures of each case in ``tests/cases/sequencer_cases.toml`` with the modulator of
-``model/modulator.py`` and writes them to ``build/rtl/sequencer_table.txt``, with every tone
-parameter as the bits of its double. The testbench zeroes its integrator when the first window
-of a case begins, takes the same doubles and repeats the model's arithmetic in the same order,
-so every signature must match exactly. The cases cover every k, M of 2, 4, 16 and 512, tone
-phases from -135 to 300 degrees, DC levels, the modulator's own offset, starts off count 0, and
-starts while busy in a window and while waiting for count 0. The bench also checks when done
-comes, that it rises once and that busy stays high throughout, that single mode leaves the other
-entries alone, that addresses 10 to 15 read 0, and that eight bad settings are refused without
-counting. An unreadable table row, a missing end line or a missing table counts as a failure.
+``model/modulator.py`` and writes them to ``build/rtl/sequencer_table.txt``, with every tone and
+modulator parameter as the bits of its double. Modulator Q has a gain of 1.5 x 1.004 against
+modulator I's 1.5, and each case can give the two modulators different offsets, so a signature
+taken from the wrong modulator or the wrong wave differs from the model's. The testbench zeroes
+both integrators when the first window of a case begins, takes the same doubles and repeats the
+model's arithmetic in the same order, so every signature must match exactly.
+
+The cases cover the three modes with single harmonics and sweeps, every k, M of 2, 4, 16 and 512,
+tone phases from -135 to 300 degrees, DC levels, the modulators' offsets, starts off count 0,
+and starts while busy in a window, in the swapped window and while waiting for count 0. The
+dual cases follow the sweeps, so every word that a case does not write was written before. For
+each case the bench reads all 32 addresses in the first 32 clocks after the start, which must
+all read -131072, and again after done, where every written word must equal the model's and
+every other word must read -131072. It also checks when done comes, that it rises once and that
+busy stays high throughout, that chop_q stays high in time-shared mode, and that fifteen bad
+settings, three of them mode 3, are refused without counting. An unreadable table row, a missing
+end line or a missing table counts as a failure. The bench makes 396 checks.
+
+``make -C rtl cosim`` runs the wrapper beside a bare sequencer on random bits in the three modes
+and checks the word and readout on each of the twelve edges from E, the edge on which each word
+first appears, the control bits against the bare sequencer, and which words are written.
 
 ``make -C rtl reset`` (row sequencer_reset) applies reset at power-up, while idle, while waiting
 for count 0, in a quadrature window, in a sweep, after the last sample of a sweep, on a clock
-edge and at 30 random moments. It counts every output that is x or z during reset and at each of
-the 16 readout addresses afterwards. The planted fault ``tests/faults/signature_not_reset.patch``
-removes the reset of the stored entries.
+edge, in a parallel window, after a parallel measurement, in a swapped window, at the end of a
+cross-check sweep and at 30 random moments with random modes, mode 3 among them. It counts every
+output that is x or z during reset and at each of the 32 readout addresses afterwards
+(unknown_outputs), and separately every output that differs from its reset value there
+(wrong_reset_values). The planted fault ``tests/faults/signature_not_reset.patch`` removes the
+reset of the stored words. ``tests/faults/swapped_words_by_counter.patch`` stores the two
+counters of the swapped cross-check window at each other's address and is caught by the bench.
 
-``verilator --lint-only -Wall rtl/sieve_sequencer.sv`` reports nothing. On the wrapper it reports
-three unused signals, which are intended: the upper bits of the two 32-bit plusarg integers, and
-the readout, which single mode does not use.
+``verilator --lint-only -Wall`` reports nothing on the sequencer, nor on the wrapper with the
+sequencer.
 
-Yosys reads the sequencer with both of its front ends, and ``synth -top sieve_sequencer`` gives
-1108 generic cells from ``read_verilog -sv`` and 1096 from ``read_slang``, 326 of them
-flip-flops. The stored entries are written through one comparison per entry. An indexed write
-into the packed array gave 1819 cells from ``read_verilog -sv``.
-
-Single mode was compared clock by clock with the single-window sequencer it replaced, in a
+Time-shared mode was compared clock by clock with the sequencer before the dual modes, in a
 throwaway Icarus testbench outside the repository: random bits, random settings including refused
-ones, starts while busy and resets, over 3.7 million clocks and 893 finished measurements, with no
-output differing.
+ones, starts while busy and resets, over 3 million clocks and 537 finished measurements. chop,
+busy, done and error never differed, and chop_q stayed high. readout agreed on every clock where
+it showed a written word, except on the edge that writes the word, where only the new sequencer
+shows it.
 
-On transistors, ``signoff sim signoff/iron_sieve.toml zero --corner tt`` was run once with this
-sequencer behind the wrapper, with the extracted core and the other blocks as schematics. It read
-I11 = 0, I21 = 0, 49.996% ones of D and finished = 1, as the single-window sequencer did. The
-``tone`` and ``tone_225`` decks were not run again.
+``python3 flow/run.py`` (row sequencer_flow) on this sequencer gave 0 violations, setup and hold
+slack of 680.30 ns and 0.324 ns at the slow view, and 690.02 ns and 0.094 ns at the fast view.
+Synthesis gave 3,022 cells, 493 of them flip-flops, and the final layout holds 3,976 instances.
