@@ -7,7 +7,9 @@ harmonics, from which the amplitude and phase of each harmonic follow by plain a
 fundamental of a 0.5 Vref tone is recovered within 5% in two tone periods a window. The IP
 contains one fully differential first-order switched-capacitor sigma-delta modulator on 1.8 V
 devices of SKY130, a StrongARM comparator, a non-overlapping clock generator, a cascode bias
-network fed by one current, and a SystemVerilog sequencer with up/down counters.
+network fed by one current, and a SystemVerilog sequencer with up/down counters. A dual
+configuration adds a second matched modulator, which measures the in-phase and quadrature
+signatures in the same window.
 
 The method is that of *A Low-power Technique for Extracting the Main Characteristics of an
 Analog Sine-wave Signal* (Ziabakhsh, Alavi Rad, Saberkari, Baradaran Shokouhi, 2008 IAJC-IJME
@@ -150,6 +152,64 @@ A word that no window has written since reset or the last accepted start reads -
 no window can produce, and so do the unused addresses. A measurement of one harmonic takes 2 M N + 1 clocks from a start on
 count 0 (0.5 ms at M = 2) and a sweep 10 M N + 1 clocks. The sequencer reference gives the timing
 and the port list in full.
+
+Dual configuration
+------------------
+
+``sieve_analyzer_dual`` holds two modulators (``sieve_modulator``, each a core, a comparator and
+a clock generator), I and Q, on one bias network and one CLK. Both sample the same input. Each
+has its own CHOP and D, and the sequencer serves both with the same netlist through its mode
+input. A chip takes one configuration or the other, so no modulator is parked and no bias line
+is switched. ``sieve_analyzer`` holds one modulator and has the time-shared mode alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - MODE
+     - Windows a harmonic
+     - Measurement
+   * - 0, time-shared
+     - 2, 2 M N + 1 clocks
+     - I1k, then I2k, on modulator I (the single configuration's mode)
+   * - 1, parallel
+     - 1, M N + 1 clocks
+     - I1k on modulator I and I2k on modulator Q, from the same tone periods
+   * - 2, cross-check
+     - 2, 2 M N + 1 clocks
+     - as parallel, then I1k on modulator Q and I2k on modulator I
+
+With the time-shared windows a tone that is not exactly the 144th of the clock turns by 360 M
+times its relative frequency error between the I and the Q window, so the parallel mode is the
+one for a tone from outside the chip. The gain of each modulator is Cs/Cdac of its own core, and
+the two differ by the mismatch of their capacitor arrays. The parallel mode carries that
+difference into the amplitude and phase. The cross-check mode measures every signature on both
+modulators. The mean of the two readings cancels the gain mismatch to first order, and their
+difference flags a modulator that has failed, since quantization alone can make at most 8
+counts of it at M = 2.
+
+Ports added by the dual configuration:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - MODE[1:0]
+     - in (sequencer)
+     - 0 time-shared, 1 parallel, 2 cross-check, 3 refused
+   * - CHOPQ
+     - in
+     - polarity of modulator Q's next sample, from the sequencer
+   * - DQ, DQB
+     - out
+     - modulator Q's bit to the sequencer
+
+The readout address is 5 bits wide. Addresses 2k and 2k + 1 hold I1k and I2k of the first window
+(modulator I alone in time-shared mode, modulator I and Q in the other modes). Addresses 16 + 2k
+and 17 + 2k hold the swapped window of the cross-check, I1k from modulator Q and I2k from
+modulator I. Every word that no window wrote since the last accepted start reads -131072, so a
+stale or missing word fails every row that reads it.
 
 Operating range
 ---------------
@@ -395,3 +455,11 @@ only time (0.5 ms a harmonic at M = 2). Two modulators would double the area and
 analog part, and any gain mismatch between them would enter the amplitude and phase directly,
 while a single modulator gives both signatures the same gain and offset, which the arithmetic
 and the half-window flip then cancel.
+
+The dual configuration is for a chip whose test tone comes from outside it, or that must finish
+its self-test in half the time. Its parallel mode reads both signatures from the same tone
+periods, so a tone off the 144th of the clock keeps its amplitude, and its cross-check mode lets
+the analyzer check its own two modulators against each other. It costs a second modulator's
+area and about 0.06 mW at tt, and in parallel mode the gain mismatch of the two capacitor arrays
+enters the amplitude. A chip that makes its own tone from the analyzer's clock takes the single
+configuration.

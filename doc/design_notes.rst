@@ -61,6 +61,12 @@ I would be on that bus for no time at all (finding S4). The wrapper now has a 25
 shows one stored word at a time, stepped by a word index after done, and a word that no window
 has written reads -131072.
 
+The first sequencer with the parallel mode registered its readout from the stored words as they
+stood before the edge. Word 0 of a parallel measurement is written on the edge that raises
+done, so the wrapper's first word read -131072 for one clock, which is the same hazard moved by
+one edge. The readout now takes the word that the edge writes, and the wrapper's Icarus test
+(``make -C rtl cosim``) fails in parallel mode without it.
+
 Integrator step per bit
 -----------------------
 
