@@ -7,9 +7,11 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from model import blocks, harmonics, parameters  # noqa: E402
+from model import blocks, dual, harmonics, parameters, signatures  # noqa: E402
 
 FUNDAMENTAL = 0.5
+OFF_TONE_ERROR = 1e-3
+OFF_TONE_PERIODS = 64
 
 # tone phases (degrees of A1, A3) spread so that no quantizer residue pattern repeats; the
 # worst of them is the figure
@@ -27,7 +29,27 @@ def figures(circuit):
         "a3_deep_error_pct": worst_over_phases(harmonics.third_harmonic_error, -50.0, 512),
         # k = 3 over 8M periods when it corrects the fundamental at M = 2
         "a1_corrected_error_pct": worst_over_phases(harmonics.fundamental_error, -40.0, 2, 16),
+        **off_tone_errors(circuit),
     }
+
+
+def off_tone_errors(circuit, error=OFF_TONE_ERROR, periods=OFF_TONE_PERIODS):
+    """Worst A1 errors of a tone off the clock's 144th, parallel and time-shared, same phases.
+
+    Both modulators get the same circuit, so that only the timing of the windows separates the
+    modes.
+    """
+    units = (dual.Modulator(circuit), dual.Modulator(circuit))
+    together, shared = [], []
+    for phase_1, _ in PHASES:
+        tone = dual.tone({1: (FUNDAMENTAL, math.radians(phase_1))}, error=error)
+        state = harmonics.run_in(circuit)
+        pair, _ = dual.parallel(tone, 1, periods, units, (state, state))
+        together.append(signatures.error_pct(dual.read(pair, periods).amplitude, FUNDAMENTAL))
+        pair, _ = dual.time_shared(tone, 1, periods, units[0], state)
+        shared.append(signatures.error_pct(dual.read(pair, periods).amplitude, FUNDAMENTAL))
+    return {"offtone_parallel_error_pct": harmonics.worst(together),
+            "offtone_timeshared_error_pct": harmonics.worst(shared)}
 
 
 def main():

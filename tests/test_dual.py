@@ -223,3 +223,23 @@ def test_garbled_pairs_refused():
         dual.read(dual.Pair(100, 50), 3)
     with pytest.raises(ValueError):
         dual.gain_ratio(dual.Pair(0, 0), dual.Pair(10, 10))
+
+
+# the off-frequency rows of hd3
+
+def test_hd3_off_tone_figures_of_the_ideal_modulator():
+    from model import harmonics, hd3
+    turn = 2 * math.pi * 64 * 1e-3
+    expected = []
+    for degrees, _ in hd3.PHASES:
+        angle = math.radians(degrees) - math.pi / 144 + turn / 2
+        expected.append(100 * (sinc(turn / 2) * math.hypot(math.cos(angle), math.sin(angle + turn)) - 1))
+    figures = hd3.off_tone_errors(modulator.IDEAL)
+    assert figures["offtone_parallel_error_pct"] == pytest.approx(100 * (sinc(turn / 2) - 1), abs=0.2)
+    # 305 degrees reads about -20%, 30 degrees about +17%
+    assert figures["offtone_timeshared_error_pct"] == pytest.approx(harmonics.worst(expected), abs=0.3)
+    assert figures["offtone_timeshared_error_pct"] < -15
+
+    at_the_144th = hd3.off_tone_errors(modulator.IDEAL, error=0.0)
+    assert abs(at_the_144th["offtone_parallel_error_pct"]) < 0.2
+    assert abs(at_the_144th["offtone_timeshared_error_pct"]) < 0.2

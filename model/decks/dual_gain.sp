@@ -40,21 +40,28 @@ rinp inp_source inp 1k
 vinn inn_source 0 pwl(0 {vcm_level} {5.25*tclk} {vcm_level} {5.25*tclk+1n} {vcm_level-vin/2})
 rinn inn_source inn 1k
 
-* One clock generator drives both cores, because D and CHOP are the same for both here, and
-* the comparators are left out, because D is forced. Neither enters the charge ratio, and the
-* two cost a third of the run.
-rd dforce d 1k
-rdb dbforce db 1k
-rchop chop_source chop 1k
-xclockgen vdda 0 clk chop d db p1 p1b p1d p1db p2 p2b p2d p2db strobe cp cpb dp2 dp2b dbp2 dbp2b
-+ sieve_clockgen
+* Each core has its own clock generator, as each modulator does. One generator for both read
+* the two gains 0.058% apart (sigma, 20 seeds) against 0.107% with their own, because the phases
+* of each generator carry its own mismatch. The comparators are left out, because D is forced.
 
-* the cores of modulators I and Q, each its own instance and so its own mismatch draw
+* modulator I
+rd_i dforce d_i 1k
+rdb_i dbforce db_i 1k
+rchop_i chop_source chop_i 1k
+xclockgen_i vdda 0 clk chop_i d_i db_i p1_i p1b_i p1d_i p1db_i p2_i p2b_i p2d_i p2db_i strobe_i
++ cp_i cpb_i dp2_i dp2b_i dbp2_i dbp2b_i sieve_clockgen
 xcore_i vdda 0 inp inn vcm vrefp vrefn vbn vcn vbp vcp vbcm
-+ p1 p1b p1d p1db p2 p2b p2d p2db cp cpb dp2 dp2b dbp2 dbp2b
++ p1_i p1b_i p1d_i p1db_i p2_i p2b_i p2d_i p2db_i cp_i cpb_i dp2_i dp2b_i dbp2_i dbp2b_i
 + outp_i outn_i sp_i sn_i sp_i sn_i cms_i cms_i sieve_core
+
+* modulator Q
+rd_q dforce d_q 1k
+rdb_q dbforce db_q 1k
+rchop_q chop_source chop_q 1k
+xclockgen_q vdda 0 clk chop_q d_q db_q p1_q p1b_q p1d_q p1db_q p2_q p2b_q p2d_q p2db_q strobe_q
++ cp_q cpb_q dp2_q dp2b_q dbp2_q dbp2b_q sieve_clockgen
 xcore_q vdda 0 inp inn vcm vrefp vrefn vbn vcn vbp vcp vbcm
-+ p1 p1b p1d p1db p2 p2b p2d p2db cp cpb dp2 dp2b dbp2 dbp2b
++ p1_q p1b_q p1d_q p1db_q p2_q p2b_q p2d_q p2db_q cp_q cpb_q dp2_q dp2b_q dbp2_q dbp2b_q
 + outp_q outn_q sp_q sn_q sp_q sn_q cms_q cms_q sieve_core
 
 .control
