@@ -1,10 +1,7 @@
 """Modes of the dual configuration: modulators I and Q on one clock, one bias network and one tone.
 
-Each modulator reads I1k = c A_k cos phi_k or I2k = -c A_k sin phi_k with c = g M N (2/pi) / Vref
-of its own gain g. Time-shared runs the in-phase window and then the quadrature window on
-modulator I. Parallel runs one window, I on the in-phase wave and Q on the quadrature wave.
-Cross-check runs the parallel window and then a second one with the roles swapped, so that
-every signature is read by both modulators.
+Each modulator reads I1k = c A_k cos phi_k or I2k = -c A_k sin phi_k, c = g M N (2/pi) / Vref,
+with its own gain g, and the second window of a mode begins on the sample after the first ends.
 """
 
 import collections
