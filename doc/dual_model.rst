@@ -47,7 +47,8 @@ in every window. The parallel mode loses only the average of that turn, a factor
 sin(pi M e) / (pi M e), because both signatures come from the same periods. The time-shared mode
 reads the cosine and the sine at angles a whole turn apart, so its amplitude error depends on the
 phase of the tone. At M = 64 and e = 0.1% the turn is 23.0 degrees, the parallel reading is 0.67%
-low at every phase, and the time-shared reading moves between -22% and +18%.
+low at every phase apart from quantization, and the time-shared reading moves between -22.5% and
++17.2%.
 
 Gain bench
 ----------
@@ -73,7 +74,7 @@ first order. A gain outside 1.2 to 1.8, a DAC step outside 0.2 V to 0.35 V, or a
 repeated or failed reading stops the bench with an error.
 
 Note that the clock generator belongs in the deck. With one generator driving both cores the
-two gains differed by 0.058% (sigma over 20 seeds), against 0.107% over 10 seeds with one
+two gains differed by 0.058% (sigma over 20 seeds), against 0.112% over 20 seeds with one
 generator a core, because the phases of each generator carry its own mismatch.
 
 The model figures take an ideal circuit for each modulator with the measured gain, because the

@@ -47,7 +47,7 @@ def test_known_gains_in_the_other_order():
 
 
 def test_drifting_charge_is_removed():
-    # ten times the start-up drift of the extracted core, and a drift that curves would not go
+    # ten times the start-up drift of the extracted core
     assert gains_of(synthetic_log(offset=-5e-3, drift=2e-3))[0] == pytest.approx(1.5, rel=1e-7)
 
 

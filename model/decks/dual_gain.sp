@@ -41,7 +41,7 @@ vinn inn_source 0 pwl(0 {vcm_level} {5.25*tclk} {vcm_level} {5.25*tclk+1n} {vcm_
 rinn inn_source inn 1k
 
 * Each core has its own clock generator, as each modulator does. One generator for both read
-* the two gains 0.058% apart (sigma, 20 seeds) against 0.107% with their own, because the phases
+* the two gains 0.058% apart (sigma, 20 seeds) against 0.112% with their own, because the phases
 * of each generator carry its own mismatch. The comparators are left out, because D is forced.
 
 * modulator I
@@ -70,7 +70,7 @@ set numdgt=10
 save outp_i outn_i outp_q outn_q vrefp vrefn inp inn
 
 * 0.01% of a step is 27 uV. From reltol 1e-4 to 1e-5 the steps moved by 15 uV at most, each
-* gain by 0.002% and their ratio by 0.0001%.
+* gain by 0.002% and their ratio by 0.0001% (tt, one clock generator for both cores).
 option reltol=1e-4
 tran 0.5n 6.944u 0 10n
 let tclk = 1/1.152e6
