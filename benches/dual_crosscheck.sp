@@ -9,7 +9,7 @@ set num_threads=1
 option klu
 save done word1 word0 v0 v1 v2 v3 v4 v5 v6 v7 v8 v9 v10 v11 v12 v13 v14 v15 v16 v17 d dq vdda
 save xdut.xi.outp xdut.xi.outn xdut.xq.outp xdut.xq.outn vrefp vrefn
-tran 10n 520u 0 20n
+tran 10n 515u 0 20n
 
 * two windows, the last bit counted on edge 588; word 2 is I11 of modulator Q and word 3 I21 of
 * modulator I, both from the second window

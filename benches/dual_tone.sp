@@ -9,7 +9,7 @@ set num_threads=1
 option klu
 save done word1 word0 v0 v1 v2 v3 v4 v5 v6 v7 v8 v9 v10 v11 v12 v13 v14 v15 v16 v17 d dq vdda
 save xdut.xi.outp xdut.xi.outn xdut.xq.outp xdut.xq.outn vrefp vrefn
-tran 10n 272u 0 20n
+tran 10n 265u 0 20n
 
 * one window, its last bit counted on edge 300; only the first two words are written
 let tclk = 1/1.152e6

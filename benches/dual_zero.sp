@@ -8,7 +8,7 @@ dual zero: inputs at VCM through their source resistors, M = 2, parallel mode
 set num_threads=1
 option klu
 save done word1 word0 v0 v1 v2 v3 v4 v5 v6 v7 v8 v9 v10 v11 v12 v13 v14 v15 v16 v17 d dq vdda
-tran 10n 272u 0 20n
+tran 10n 265u 0 20n
 
 let tclk = 1/1.152e6
 let window_end = (11 + 288)*tclk

@@ -197,3 +197,57 @@ the row, so that slip would pass unseen by the model's rows and is caught by ota
 The planted fault instead joins the upper device's source to VDDA, which leaves VCP one
 gate-source voltage below the rail. The gain falls to 16 to 18 dB over the corners, the leak
 rises to 0.16 a sample and ``hd3`` reads -98.9% at tt.
+
+Run time of the long benches
+----------------------------
+
+The tone deck at tt on the extracted core (expanded from a ``signoff sim`` of ``tone``, run
+alone with ``rusage all``) takes 285,199 timepoints over its 599 clocks, 476 a clock, of which
+77,827 (27%) are rejected, and 1,063,380 Newton iterations. Of its 544 s of analysis, device
+evaluation takes 381 s (70%), factoring 86 s, solving 21 s and truncation 21 s. The time
+therefore goes to the number of timepoints that the switching edges of every clock need, and not
+to the co-simulation, whose events are few (one CHOP change at most a clock and the readout words
+at the end).
+
+ngspice 45 sets trtol to 1 in any deck with XSPICE devices and ignores ``option trtol``; only the
+variable ``xtrtol`` overrides it. Each setting below was run on the same expanded deck at tt in
+one session, so the times compare as ratios.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Timepoints
+     - Analysis time
+     - I11, I21
+     - Boundary states (DAC steps)
+   * - trtol 1 (as built)
+     - 285,199
+     - 544 s
+     - 120, -68
+     - 0.637, -1.152, 0.529, -0.591, 0.421
+   * - ``option trtol=2`` or ``=3``, ``option itl4=30``
+     - 285,199
+     - 557 s to 568 s
+     - 120, -68
+     - unchanged (the options have no effect)
+   * - ``set xtrtol=2``
+     - 211,416
+     - 415 s (0.76)
+     - 120, -68
+     - 0.660, -1.119, 0.567, -0.542, 0.479
+   * - ``set xtrtol=3``
+     - 180,192
+     - 391 s (0.72)
+     - 120, -66
+     - 0.674, -1.117, 0.630, -0.442, 0.583
+   * - ``option method=gear``
+     - not finished
+     - over 660 s
+     -
+     -
+
+A trtol of 2 keeps the counts at tt but moves the integrator state by up to 0.06 of a DAC step
+over the run, about the whole of the model agreement's residue-corrected difference, and 3 moves
+I21 by 2 counts. The long decks therefore keep trtol 1. The CPU time that the dual configuration
+adds is recorded in the README as an overrun.

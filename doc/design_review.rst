@@ -294,7 +294,9 @@ reading the kit's model files, the netlists and the sequencer.
      - The two gains are held within 1% over 20 seeds, and the cross-check mode measures every
        signature on both modulators, whose mean cancels the mismatch to first order.
      - Rows dual_gain_mismatch and dual_crosscheck_mean (bench ``dual_gain``, 20 seeds at tt,
-       Cs/Cdac of each extracted core into the model).
+       Cs/Cdac of each extracted core into the model). The kit's model gives a 7 um unit about
+       0.067% rather than 0.40%, and the bench read a sigma of 0.112% between the two gains,
+       with one clock generator a core (``signoff sim`` of ``dual_gain``, 20 samples).
    * - S3
      - A second modulator in every deck, parked or running, nearly doubles every long run, and
        18 long runs with the generator's rows come to about 340 CPU-minutes.

@@ -12,7 +12,7 @@ let seen_0 = 0
 let seen_1 = 0
 let seen_2 = 0
 let seen_3 = 0
-foreach clock 1 2 3 4 5 6
+foreach clock 1 2 3 4
   let when_read = done_at + ($clock + 0.5)*tclk
   let level_w1 = -1
   meas tran level_w1 find v(word1) at=$&when_read

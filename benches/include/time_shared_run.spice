@@ -5,7 +5,7 @@ set num_threads=1
 option klu
 save done word1 word0 v0 v1 v2 v3 v4 v5 v6 v7 v8 v9 v10 v11 v12 v13 v14 v15 v16 v17 d vdda
 save xdut.xi.outp xdut.xi.outn vrefp vrefn
-tran 10n 520u 0 20n
+tran 10n 515u 0 20n
 
 * the last bit of the quadrature window is counted on edge 588
 let tclk = 1/1.152e6
