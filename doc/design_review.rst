@@ -266,8 +266,8 @@ Findings while building the model
 Findings on the second phase
 ----------------------------
 
-The plan for the second matched modulator and the on-chip tone generator was reviewed by
-reading the kit's model files, the netlists and the sequencer.
+These findings come from a reading of the plan for the second matched modulator and the on-chip
+tone generator against the kit's model files, the netlists and the sequencer.
 
 .. list-table::
    :header-rows: 1

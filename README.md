@@ -2,6 +2,8 @@
 
 iron-sieve is a sine-wave analyzer IP on SKY130 for the built-in self-test of an audio-band signal chain. It recovers the amplitude and phase of an 8 kHz test tone's fundamental, its DC level and its first four harmonics, with no tester attached. A single fully differential first-order switched-capacitor sigma-delta modulator samples the tone at 1.152 MHz (N = 144 samples a period). Its sampling switches multiply the input by a square wave of period T/k, or by the same wave shifted by T/4k, and an up/down counter in the sequencer sums the modulator's bits over M tone periods into the in-phase and quadrature signatures. The sign of the count flips at the middle of each window, which cancels the modulator's own offset. The method is that of *A Low-power Technique for Extracting the Main Characteristics of an Analog Sine-wave Signal* (Ziabakhsh, Alavi Rad, Saberkari, Baradaran Shokouhi, 2008 IAJC-IJME International Conference), Section II.
 
+The IP comes in two configurations. The single configuration (`sieve_analyzer`) holds one modulator and measures the in-phase and quadrature signatures in successive windows. The dual configuration (`sieve_analyzer_dual`) holds a second matched modulator on the same bias network and clock, so that both signatures come from the same tone periods (parallel mode) or every signature is measured on both modulators (cross-check mode). The sequencer serves both with one netlist through its mode input.
+
 Every device is a 1.8 V device of SKY130, at a supply of 1.62 V to 1.98 V and -40 C to 125 C.
 
 ```
@@ -79,7 +81,7 @@ make zero_mismatch  # zero on transistors beside the model at two seeds, doc/zer
 make flow           # the sequencer through the OpenROAD flow in build/flow, and its figures
 ```
 
-`make tone` builds the sizing tables, the sequencer and the core's layout, runs the `tone` bench at tt on the extracted core (about eight minutes of one core) and prints `i11`, `i21`, `a1_error_pct`, `a1_phase_deg` and `a1_gain_error_pct`.
+`make tone` builds the sizing tables, the sequencer and the core's layout, runs the `tone` bench at tt on the extracted core (the block benches and the tone deck, about ten minutes of one core) and prints the signatures `i11` and `i21`, the recovered amplitude `a1_amplitude_vref` and `a1_amplitude_mv` (differential), the phase `a1_phase_deg`, the errors `a1_error_pct` and `a1_gain_error_pct`, and the model's agreement `di11` and `di21`.
 
 ## Tools
 
@@ -89,14 +91,14 @@ The project needs ngspice 45 with XSPICE and its Icarus co-simulation (`ivlng`),
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a block, sized from the tables, and the analyzer top `sieve_analyzer` included by the benches |
+| `cells/` | one SPICE subcircuit a block, sized from the tables, the modulator `sieve_modulator` (core, comparator, clock generator), and the tops `sieve_analyzer` and `sieve_analyzer_dual` included by the benches |
 | `sizing/` | gm/ID, Ron and gate delay tables generated with ngspice, and their look-ups |
 | `rtl/` | the sequencer, its d_cosim wrapper, its self-checking testbench and its reset test |
-| `benches/` | plain ngspice decks, one a bench, and the post-processing of the tone run |
+| `benches/` | plain ngspice decks, one a bench, for both configurations, and the post-processing of the tone runs |
 | `flow/` | the OpenROAD configuration, constraints and script of the sequencer, and the reading of its reports |
 | `layout/` | the gdstk script of the integrator core (capacitor array, transistors, channel) and its picture |
 | `crossings/` | the configuration of the crossing corners, outside `signoff/`, and the script of `make crossings` |
-| `model/` | the modulator model with its leak, settling, offsets and noise, the signature arithmetic, the block benches that feed it, and the commands `hd3`, `agree` and `offset_mc` |
+| `model/` | the modulator model with its leak, settling, offsets and noise, the signature arithmetic, the modes of the dual configuration, the block benches that feed it, and the commands of the benches `tone`, `agree_225`, `hd3`, `offset_mc` and `dual_gain` |
 | `signoff/` | the configurations of the analyzer and of the drawn core, the locked limits and the open items |
 | `tests/` | Python tests and planted faults |
 | `doc/` | datasheet, design review, design notes and the sequencer's reference |
