@@ -233,8 +233,8 @@ Operating range
 Results
 -------
 
-Every figure below comes from one whole ``signoff run signoff/iron_sieve.toml`` on 2026-12-23
-(29 min 17 s of wall time on eight cores), unless its row says otherwise. The integrator core
+Every figure below comes from the whole ``signoff run signoff/iron_sieve.toml`` of a clean-clone
+CI run on 2026-12-24, unless its row says otherwise. The integrator core
 (chopper, DAC, OTA and the feedback capacitors) is simulated from its extracted layout, and the
 bias network, the comparator and the clock generator from their schematics, with the sequencer in
 Icarus through d_cosim. Rows marked model come from the Python model, whose parameters are taken
@@ -252,15 +252,15 @@ at each corner from block benches of the same netlists in the same run. The corn
      - Source
    * - Fundamental, 0.5 Vref tone at 30 degrees, M = 2 (``tone``)
      - within 5%
-     - 0.30% (tt, ss_cold), -1.10% (ss_hot, ff_cold)
+     - 0.30% (tt, ss_hot, ss_cold), -1.10% (ff_cold)
      - all
      - core extracted
    * - The same, boundary residues removed (``tone``)
      - within 0.9%
-     - -0.022% to 0.044%
+     - -0.021% to 0.049%
      - all
      - core extracted
-   * - Fundamental at 225 degrees (then ``tone_225``, now ``agree_225``)
+   * - Fundamental at 225 degrees (``agree_225``)
      - within 5%
      - -1.18% (tt), 0.81% (ff_cold)
      - tt, ff_cold
@@ -315,9 +315,9 @@ at each corner from block benches of the same netlists in the same run. The corn
      - 1.44%, -1.86% at ss_hot
      - all
      - model
-   * - Model minus transistors, I11 and I21 of the 30 degree tone (``agree``)
+   * - Model minus transistors, I11 and I21 of the 30 degree tone (``tone``)
      - within 3 counts
-     - 0 and 0 (corrected for residues, at most 0.12 count)
+     - 0 and 0 (corrected for residues, at most 0.13 count)
      - all
      - model and core extracted
    * - The same at 225 degrees (``agree_225``)
@@ -337,7 +337,7 @@ at each corner from block benches of the same netlists in the same run. The corn
      - schematic
    * - Sequencer bench against the model's signatures (``sequencer``)
      - 0 failures
-     - 0 of 180 checks
+     - 0 of 396 checks, every mode
      - none
      - RTL in Icarus
    * - Unknown outputs after reset (``sequencer_reset``)
@@ -352,12 +352,12 @@ at each corner from block benches of the same netlists in the same run. The corn
      - OpenROAD, sky130hd
    * - Setup and hold slack with a 5% derate, slow view (``sequencer_flow``)
      - at least 0 ns
-     - 682.2 ns and 0.341 ns
+     - 680.3 ns and 0.324 ns
      - none
      - OpenROAD, sky130hd
    * - Setup and hold slack with a 5% derate, fast view (``sequencer_flow``)
      - at least 0 ns
-     - 690.5 ns and 0.102 ns
+     - 690.0 ns and 0.094 ns
      - none
      - OpenROAD, sky130hd
 
@@ -365,9 +365,75 @@ The step per bit misses its limit at every corner after three recorded attempts.
 point of it comes from the strap capacitance of the drawn Cf, which sets the integrator's swing
 alone, since the signatures follow Cs/Cdac (design notes, Integrator step per bit and Parasitics
 of the drawn core). The flow's slow and fast views are the kit's ss 100 C 1.60 V and ff -40 C
-1.95 V Liberty, because the kit has none at 125 C or 1.98 V. The 225 degree rows ran as the bench
-``tone_225`` in that run. The same deck now runs inside ``agree_225``, which prints the same
-figures, so that the tone is simulated once.
+1.95 V Liberty, because the kit has none at 125 C or 1.98 V.
+
+Results of the dual configuration, from the same run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 30 12 12
+
+   * - Row (bench)
+     - Limit
+     - Result
+     - Corners
+     - Source
+   * - Fundamental, 0.5 Vref at 30 degrees, M = 2, parallel mode (``dual_tone``, at tt the
+       first window of ``dual_crosscheck``)
+     - within 5%
+     - 0.30% (tt, ss_cold), -1.10% (ss_hot, ff_cold)
+     - all
+     - core extracted
+   * - The same, each modulator's boundary residues removed
+     - within 0.9%
+     - -0.033% to 0.017%
+     - all
+     - core extracted
+   * - Cross-check difference of I11 and of I21 between the modulators (``dual_crosscheck``)
+     - within 10 counts
+     - 0 and 0 (corrected for residues, 0.002 count)
+     - tt
+     - core extracted
+   * - I11 and I21 with zero input, parallel mode (``dual_zero``)
+     - within 4 counts
+     - 0 and 0, each modulator's share of ones 50.00%
+     - ff_cold
+     - core extracted
+   * - Analog supply power (``dual_power``)
+     - at most 0.55 mW, goal 0.2 mW
+     - 0.141 mW
+     - tt
+     - core extracted
+   * - Gain of Q over I, less one, 20 mismatch seeds (``dual_gain``)
+     - within 1%
+     - -0.211% to 0.210% (sigma 0.112%)
+     - tt
+     - cores extracted
+   * - Cross-check mean against a modulator of the mean gain, the same seeds (``dual_gain``)
+     - within 0.1%
+     - -0.012% to 0.012%
+     - tt
+     - model with the extracted gains
+   * - Tone 0.1% off the 144th of the clock, M = 64, parallel mode (``hd3``)
+     - within 5%
+     - -0.82% to -0.81% (time-shared, printed: -20.5%)
+     - all
+     - model
+   * - Clock generator gap and CHOP delay with both modulators on CLK (``clockgen_dual``)
+     - 2 ns to 25 ns, at least 1 ns
+     - 3.61 ns to 10.54 ns, 3.95 ns to 11.26 ns
+     - all
+     - schematic
+   * - Settling to 0.1% with modulator Q on the bias lines (``settle_dual``)
+     - at most 200 ns
+     - 70.8 ns (ff_cold) to 124.6 ns (ss_hot)
+     - all
+     - core extracted
+   * - OTA gain and margins with a second core on the bias network (``ota_loop_dual``)
+     - 50 dB, 60 degrees, 60 degrees
+     - 63.7 dB, 76.9 degrees, 86.7 degrees at worst
+     - all
+     - core extracted
 
 Model parameters at each corner, from the block benches of the same run (``hd3``):
 

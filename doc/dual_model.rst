@@ -73,6 +73,10 @@ where Vref and Vin are read on the pins. The OTA leak scales both steps alike an
 first order. A gain outside 1.2 to 1.8, a DAC step outside 0.2 V to 0.35 V, or any missing,
 repeated or failed reading stops the bench with an error.
 
+The input steps against the DAC because the reading depends on the output swing. With the
+input adding to the DAC step, so that the output swung to -0.38 V differential, the gain read
+1.5017 in place of 1.4975 at tt. The cause of that difference was not found.
+
 Note that the clock generator belongs in the deck. With one generator driving both cores the
 two gains differed by 0.058% (sigma over 20 seeds), against 0.112% over 20 seeds with one
 generator a core, because the phases of each generator carry its own mismatch.
@@ -169,7 +173,7 @@ at each corner, with the block parameters of the extracted core.
      - 0.050%
 
 The gains lie about 0.17% below 1.5 on the extracted core. The spread of the mismatch
-is about a quarter of the 0.37% (sigma) that the plan expected. The kit's MIM model gives a
+is about a quarter of the 0.37% (sigma) that finding S2 of the design review assumed. The kit's MIM model gives a
 7 um unit 4.7e-3 / 7, about 0.067% (sigma), which makes 0.061% for Cs/Cdac and 0.087% for the
 difference of two cores, and the clock generators account for most of the rest. The cross-check
 mean stays within the quantization of M = 512.
