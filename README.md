@@ -158,6 +158,6 @@ Wall time of each run, read from the run folders of the clean-clone CI run above
 | sequencer_flow (two threads) | 555 s | | | | about 18 |
 | sequencer and sequencer_reset | 23 s | | | | 0.4 |
 
-The whole of `.ci/run` in a clean clone with an empty HOME, on commit 540b74f, took 41 min 4 s of wall time and 224.6 min of CPU time (user 13,336 s and system 139 s) on this machine, with the sizing tables, the layout, the tests, the OpenROAD flow, both configurations and the planted faults (132 s), and ended in SIGNOFF OPEN for `signoff/iron_sieve.toml` and SIGNOFF PASS for `signoff/sieve_core.toml`. This overruns both aims of CI, about 200 CPU-minutes and about 30 minutes of wall time on eight cores. Of this, the dual configuration's benches take about 82 CPU-minutes (the three long dual benches 57, the dual-load benches 14, `dual_gain` 9 and `dual_power` 2). The tone is simulated once a corner now that `tone` prints the model's agreement, where the previous release's `agree` bench took about 44 CPU-minutes to simulate it again. The wall time is set by the order in which `signoff run` takes the rows: the locked rows come first, so the long dual benches start about 20 minutes into the run, and `dual_crosscheck` alone takes 18 minutes after that. On a machine of two cores the same work would take about 112 minutes at this speed, and on one that also runs twice as slow it would pass the 120 minutes that CI is given.
+The whole of `.ci/run` in a clean clone with an empty HOME, on commit 540b74f, took 41 min 4 s of wall time and 224.6 min of CPU time (user 13,336 s and system 139 s) on this machine, with the sizing tables, the layout, the tests, the OpenROAD flow, both configurations and the planted faults (132 s), and ended in SIGNOFF OPEN for `signoff/iron_sieve.toml` and SIGNOFF PASS for `signoff/sieve_core.toml`. It was run again, whole, on commit 046fa00, which changes only documents and one reason text: exit 0 with the same figures, in 37 min 24 s of wall time and 202.3 min of CPU time, on a machine that carried less other load. Both runs overrun the aims of CI, about 200 CPU-minutes and about 30 minutes of wall time on eight cores. Of this, the dual configuration's benches take about 82 CPU-minutes (the three long dual benches 57, the dual-load benches 14, `dual_gain` 9 and `dual_power` 2). The tone is simulated once a corner now that `tone` prints the model's agreement, where the previous release's `agree` bench took about 44 CPU-minutes to simulate it again. The wall time is set by the order in which `signoff run` takes the rows: the locked rows come first, so the long dual benches start about 20 minutes into the run, and `dual_crosscheck` alone takes 18 minutes after that. On a machine of two cores the same work would take about 112 minutes at this speed, and on one that also runs twice as slow it would pass the 120 minutes that CI is given.
 
 The long decks were not made faster. Their time goes to device evaluation (70% of the tone's analysis) over 476 timepoints a clock, of which 27% are rejected, while the co-simulation's events are few. ngspice holds trtol at 1 in decks with XSPICE devices, and the only setting that cut the tone's time (`xtrtol` 2, a ratio of 0.76 in one session) moved the integrator state by up to 0.06 of a DAC step, so it was not taken (`doc/design_notes.rst`, Run time of the long benches). The long decks use the KLU solver, which took `tone` at tt from 588 s to 469 s of CPU time in the previous release (a ratio of 0.80, measured side by side in one session).
