@@ -4,6 +4,7 @@ clock generator: non-overlap, chopper latch timing, dac gating and supply curren
 .control
 set num_threads=1
 .include $ROOT/benches/include/run_clockgen.spice
+rusage time
 .endc
 
 .end

@@ -27,6 +27,7 @@ xloadqslow p1qslow p1bqslow p1dqslow p1dbqslow p2qslow p2bqslow p2dqslow p2dbqsl
 .control
 set num_threads=1
 .include $ROOT/benches/include/run_clockgen.spice
+rusage time
 .endc
 
 .end

@@ -40,5 +40,6 @@ echo "step_error_pct_half_reltol = $step_fine"
 let change = abs($step_coarse - $step_fine)
 echo "step_reltol_change_pct = $&change"
 echo "iref_phi1_ua = $iref_coarse"
+rusage time
 .endc
 .end

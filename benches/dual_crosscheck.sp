@@ -5,8 +5,7 @@ dual cross-check: 0.5 Vref fundamental at 30 degrees, M = 2, parallel then the r
 + sim_args=["$ROOT/build/rtl/sieve_cosim.vvp" "+mode=2" "+harmonic=1" "+periods=2"]
 
 .control
-set num_threads=1
-option klu
+.include $ROOT/benches/include/transient_options.spice
 save done word1 word0 v0 v1 v2 v3 v4 v5 v6 v7 v8 v9 v10 v11 v12 v13 v14 v15 v16 v17 d dq vdda
 save xdut.xi.outp xdut.xi.outn xdut.xq.outp xdut.xq.outn vrefp vrefn
 tran 10n 515u 0 20n
@@ -31,5 +30,6 @@ set bit_node = dq
 set modulator = xdut.xq
 set label = "_q"
 .include $ROOT/benches/include/read_boundaries.spice
+rusage time
 .endc
 .end

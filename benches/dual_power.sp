@@ -9,5 +9,6 @@ set num_threads=1
 save i(vdda) vdda
 tran 10n 34.8u 0 20n
 .include $ROOT/benches/include/measure_power.spice
+rusage time
 .endc
 .end

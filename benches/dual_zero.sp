@@ -5,9 +5,9 @@ dual zero: inputs at VCM through their source resistors, M = 2, parallel mode
 + sim_args=["$ROOT/build/rtl/sieve_cosim.vvp" "+mode=1" "+harmonic=1" "+periods=2"]
 
 .control
-set num_threads=1
-option klu
+.include $ROOT/benches/include/transient_options.spice
 save done word1 word0 v0 v1 v2 v3 v4 v5 v6 v7 v8 v9 v10 v11 v12 v13 v14 v15 v16 v17 d dq vdda
+save xdut.xi.outp xdut.xi.outn xdut.xq.outp xdut.xq.outn vrefp vrefn
 tran 10n 265u 0 20n
 
 let tclk = 1/1.152e6
@@ -27,5 +27,16 @@ echo "ones_pct_i = $&ones_pct"
 set bit_node = dq
 .include $ROOT/benches/include/read_ones.spice
 echo "ones_pct_q = $&ones_pct"
+
+set bit_node = d
+set modulator = xdut.xi
+set label = "_i"
+set boundaries = ( 0 144 288 )
+.include $ROOT/benches/include/read_boundaries.spice
+set bit_node = dq
+set modulator = xdut.xq
+set label = "_q"
+.include $ROOT/benches/include/read_boundaries.spice
+rusage time
 .endc
 .end

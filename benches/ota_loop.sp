@@ -5,5 +5,6 @@ ota loop: loop gain of the core held in phi1 and in phi2, probes at the pin pair
 set num_threads=1
 .include $ROOT/benches/include/loop_operating_point.spice
 .include $ROOT/benches/include/measure_loop.spice
+rusage time
 .endc
 .end

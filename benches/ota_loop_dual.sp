@@ -32,5 +32,6 @@ xload_2ic vdda vcm_2ic vrefp_2ic vrefn_2ic vbn_2ic vcn_2ic vbp_2ic vcp_2ic vbcm_
 set num_threads=1
 .include $ROOT/benches/include/loop_operating_point.spice
 .include $ROOT/benches/include/measure_loop.spice
+rusage time
 .endc
 .end

@@ -28,5 +28,6 @@ echo "settle_ns = $settle_coarse"
 echo "settle_ns_half_reltol = $settle_fine"
 let change = 100*abs($settle_coarse - $settle_fine)/$settle_fine
 echo "settle_reltol_change_pct = $&change"
+rusage time
 .endc
 .end

@@ -44,5 +44,6 @@ foreach cycle 7 8
   end
 end
 echo "q_step_v = $&q_step_v"
+rusage time
 .endc
 .end

@@ -35,5 +35,6 @@ tran 10n 40u 0 20n uic
 let tclk = 1/1.152e6
 .include $ROOT/benches/include/measure_startup.spice
 echo "settle_us = $&settled_at"
+rusage time
 .endc
 .end

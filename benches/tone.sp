@@ -10,5 +10,6 @@ set bit_node = d
 set label = ""
 set boundaries = ( 0 144 288 432 576 )
 .include $ROOT/benches/include/read_boundaries.spice
+rusage time
 .endc
 .end

@@ -4,5 +4,12 @@ zero: inputs at VCM through their source resistors, M = 2
 
 .control
 .include $ROOT/benches/include/time_shared_run.spice
+
+set modulator = xdut.xi
+set bit_node = d
+set label = ""
+set boundaries = ( 0 144 288 432 576 )
+.include $ROOT/benches/include/read_boundaries.spice
+rusage time
 .endc
 .end

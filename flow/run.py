@@ -11,6 +11,10 @@ import sys
 import xml.etree.ElementTree as ElementTree
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model.blocks import print_cpu_time  # noqa: E402
+
 FLOW = ROOT / "flow"
 CORNERS = ("slow", "fast")
 STEP_TIMEOUT = 1800
@@ -161,6 +165,7 @@ def main():
     found = figures(one_folder("reports/*/*/base", work), one_folder("logs/*/*/base", work))
     for name, value in found.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    print_cpu_time()
     return 0
 
 

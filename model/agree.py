@@ -93,6 +93,7 @@ def main():
     for name in ("di11_corrected", "di21_corrected"):
         print(f"{name} = {result[name]:.4f}")
     print(f"leak = {circuit.leak:.3e}")
+    blocks.print_cpu_time()
     return 0
 
 

@@ -3,6 +3,7 @@
 import math
 import pathlib
 import re
+import resource
 import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -17,6 +18,13 @@ UNIT = 100e-15
 SAMPLING_UNITS = 3
 DAC_UNITS = 2
 FEEDBACK_UNITS = 6
+
+
+def print_cpu_time():
+    """The bench's own CPU time, itself and every simulation it waited for, in a line no figure matches."""
+    seconds = sum(usage.ru_utime + usage.ru_stime for usage in
+                  (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
+    print(f"Total CPU time (seconds) = {seconds:.1f}")
 
 
 def read_figure(text, name):

@@ -103,6 +103,7 @@ def main():
     print(f"gain_mismatch_pct = {mismatch_pct(gain_i, gain_q):.5f}")
     print(f"crosscheck_mean_error_pct = {crossed:.5f}")
     print(f"parallel_error_pct = {together:.5f}")
+    blocks.print_cpu_time()
     return 0
 
 

@@ -62,6 +62,7 @@ def main():
         print(f"{name} = {value:.4f}")
     print(f"leak = {circuit.leak:.4e}")
     print(f"noise_steps = {circuit.noise:.4e}")
+    blocks.print_cpu_time()
     return 0
 
 

@@ -7,7 +7,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from model import offsets  # noqa: E402
-from model.blocks import deck, read_figure, simulate  # noqa: E402
+from model.blocks import deck, print_cpu_time, read_figure, simulate  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -27,6 +27,7 @@ def main():
     print(f"comparator_offset_mv = {comparator_mv:.4f}")
     print(f"i11 = {i11}")
     print(f"i21 = {i21}")
+    print_cpu_time()
     return 0
 
 

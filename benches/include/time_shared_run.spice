@@ -1,8 +1,5 @@
 * time-shared run of the single analyzer, M = 2: in phase, quadrature, then the words after done
-set num_threads=1
-
-* KLU solves the same matrix as the default sparse solver, a fifth faster on the extracted core
-option klu
+.include $ROOT/benches/include/transient_options.spice
 save done word1 word0 v0 v1 v2 v3 v4 v5 v6 v7 v8 v9 v10 v11 v12 v13 v14 v15 v16 v17 d vdda
 save xdut.xi.outp xdut.xi.outn vrefp vrefn
 tran 10n 515u 0 20n
