@@ -37,6 +37,14 @@ flow:
 tone: all
 	signoff sim signoff/iron_sieve.toml tone --corner tt
 
+# the long decks with and without the transient settings, at every corner they run
+numerics: all
+	$(PYTHON) numerics/run.py --jobs $(or $(JOBS),4)
+
+# each bench's own CPU time from the last whole run of the single configuration
+bench_times:
+	$(PYTHON) numerics/bench_times.py build/signoff/iron_sieve
+
 test: all
 	$(PYTHON) -m pytest -q tests
 
@@ -52,4 +60,4 @@ check: test
 clean:
 	rm -rf build
 
-.PHONY: all tables rtl layout plots crossings zero_mismatch flow tone test check clean
+.PHONY: all tables rtl layout plots crossings zero_mismatch flow tone numerics bench_times test check clean

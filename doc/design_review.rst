@@ -360,3 +360,66 @@ Findings on the drawn core and the model, second reading
      - The row carries ``out_of_reach`` with the records of the three attempts.
      - ``signoff run`` prints the row unmet with its figures.
 
+
+Findings on the dual configuration and the third phase
+-------------------------------------------------------
+
+X1 and X2 come from a clean-clone rerun of the dual configuration and from tones outside its
+range. T1 and T3 come from a reading of the third phase's plan (cheaper decks, an overload flag
+and the drawing of the comparator, the clock generator and the bias network) against the
+netlists, the bench times and small models of the loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 24 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - A clean-clone CI took 215 CPU-minutes against an aim of about 200. The long decks kept
+       trtol 1 because their settings were judged by raw counts and boundary states, which
+       any change of timestep moves: ``option bypass=1`` with ``set xtrtol=2`` read I21 = -64
+       for -68 on the tone deck at tt while its residue-corrected fundamental moved by 0.01%.
+     - medium
+     - A setting is judged by residue-corrected figures. It is taken where the fundamental
+       stays within 0.05% (absolute) of the run as built, every residue-corrected signature
+       within 0.2 count, and every row stays met, at every corner of every long deck.
+     - The comparison of the settings at every corner of every long deck (``make numerics``),
+       tabled in the design notes (Run time of the long benches), and the bench times and
+       CPU budget in the README.
+   * - X2
+     - Above the 0.6 Vref range the reading goes wrong and nothing tells the chip. At tt on
+       the extracted core, 30 degrees and M = 2, 0.75 Vref read +1.5% and 0.9 Vref read -5.2%,
+       with the integrator's outputs at 0.02 V and 1.71 V. A self-test that calibrates a
+       front-end gain meets such a tone exactly when that gain is wrong.
+     - medium
+     - An overload flag for each window and each modulator, set from the bits alone by a long
+       run of equal bits or a run that carries on past an edge of the chopping, read after
+       done like the words and cleared by reset and by an accepted start. Its thresholds are
+       chosen with the model clipped at the swing of each corner's block bench.
+     - Rows overload_flag_in_range and overload_flag_at_09 (bench ``overload`` at every
+       corner), the sequencer bench in every mode, the reset test, the finished condition of
+       every long deck, which asks every flag clear, and the transistor run at 0.9 Vref
+       (``make overload_09``) recorded in the overload flag's reference page.
+   * - T1
+     - The CPU budget does not close. The two settings save at most a third of the long
+       decks, extraction of three more blocks adds 7% to 14% to every long deck and the
+       loopback about one tone deck, which projects 181 to 233 CPU-minutes. The README's
+       bench times were wall times under an eight-way load, which overstate the saving.
+     - high
+     - Each bench prints its own CPU time (``rusage time`` in a deck, user plus system time of
+       itself and its simulators in a command bench), the settings are measured together at
+       every corner, and the README keeps a budget with the projection and the next lever.
+     - The README's table of bench CPU times and the budget below it, from the clean-clone CI
+       run (``make bench_times``).
+   * - T3
+     - The zero decks read no boundary states, so a setting that moves I21 from 0 to -4 at
+       ff_cold passes every clause, and a flipped bit cannot be told from a real error.
+     - medium
+     - ``zero`` and ``dual_zero`` read the boundary states of their windows and print
+       residue-corrected signatures beside the raw ones, and a setting must hold them within
+       0.2 count.
+     - ``tests/test_zero_post.py`` and the comparison of the settings at every corner.

@@ -46,6 +46,11 @@ SIGNATURES = {"tone": ("di11_corrected", "di21_corrected"),
 SIGNATURE_LIMIT = 0.2
 RAW = ("i11", "i21")
 
+# a post or command bench's own log holds its figures in full, where signoff's summary line of
+# a bench with many figures is cut short
+LOGGED = re.compile(r"^(\w+) = (\S+)\s*$")
+LOGS = ("post.log", "command.log")
+
 
 def options_text(base, variant):
     """The options include with every setting line dropped and the variant's own added."""
@@ -95,11 +100,26 @@ def simulate(variant, bench, corner):
         figures, rows = crossings.parse(bench, corner, text)
     except ValueError as error:
         figures, rows = {}, {"run": ("not measured", str(error))}
+    if figures:
+        figures.update(logged_figures(folder, bench, corner))
     result = {"variant": variant, "bench": bench, "corner": corner, "exit": process.returncode,
               "cpu_s": usage.ru_utime + usage.ru_stime, "wall_s": time.time() - started,
               "figures": figures, "rows": {name: list(value) for name, value in rows.items()}}
     result_file.write_text(json.dumps(result, indent=1))
     return result
+
+
+def logged_figures(folder, bench, corner):
+    """Figures that the run's post or command log printed, as name = value lines."""
+    figures = {}
+    for name in LOGS:
+        path = pathlib.Path(folder) / "spec" / bench / corner / name
+        if path.is_file():
+            for line in path.read_text(errors="replace").splitlines():
+                match = LOGGED.match(line)
+                if match:
+                    figures[match.group(1)] = match.group(2)
+    return figures
 
 
 def number(value):
@@ -177,6 +197,8 @@ def main(argv=None):
                       flush=True)
     for path in OUT.glob("*/runs/*.json"):
         run = json.loads(path.read_text())
+        if run["figures"]:
+            run["figures"].update(logged_figures(path.with_suffix(""), run["bench"], run["corner"]))
         results[(run["variant"], run["bench"], run["corner"])] = run
     print(table(results, variants))
     return 0
