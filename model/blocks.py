@@ -19,12 +19,22 @@ SAMPLING_UNITS = 3
 DAC_UNITS = 2
 FEEDBACK_UNITS = 6
 
+# A held run has reached the swing when its last phi2 moves the output by less than
+# SWING_PLATEAU_V. The measure starts at -100 V and keeps that value when it fails, so an end
+# beyond SWING_BOUND_V is a failed measure.
+SWING_PLATEAU_V = 2.5e-3
+SWING_BOUND_V = 4.0
+
+
+def cpu_seconds():
+    """CPU time of this process and of every simulation it waited for."""
+    return sum(usage.ru_utime + usage.ru_stime for usage in
+               (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
+
 
 def print_cpu_time():
     """The bench's own CPU time, itself and every simulation it waited for, in a line no figure matches."""
-    seconds = sum(usage.ru_utime + usage.ru_stime for usage in
-                  (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
-    print(f"Total CPU time (seconds) = {seconds:.1f}")
+    print(f"Total CPU time (seconds) = {cpu_seconds():.1f}")
 
 
 def read_figure(text, name):
@@ -107,7 +117,21 @@ def positive(figures, names):
             raise ValueError(f"{name} = {figures[name]} is not positive")
 
 
-def parameters(folder, header, netlist):
+def swing(log):
+    """The integrator's saturated differential output each way, from the swing deck's log."""
+    ends = [read_figure(log, f"swing_{run}_v") for run in ("first", "second")]
+    moves = [read_figure(log, f"swing_{run}_move_v") for run in ("first", "second")]
+    if not all(abs(end) < SWING_BOUND_V for end in ends):
+        raise ValueError(f"the held runs ended at {ends} V, so a measure failed")
+    if not ends[0] * ends[1] < 0:
+        raise ValueError(f"the held runs ended at {ends[0]} V and {ends[1]} V, not on opposite sides")
+    if not all(abs(move) <= SWING_PLATEAU_V for move in moves):
+        raise ValueError(f"the held runs still moved by {moves} V in their last phi2")
+    return {"swing_high_v": max(ends), "swing_low_v": min(ends)}
+
+
+def parameters(folder, header, netlist, saturation=False):
+    """Figures of the block benches; with saturation, the integrator's swing too."""
     folder = pathlib.Path(folder)
 
     def run(name, template):
@@ -140,5 +164,7 @@ def parameters(folder, header, netlist):
     positive(figures, ["ota_gain", "feedback_phi2", "tau_ns", "slew_v_per_us", "phi2_ns", "noise_phi2_vrms"])
     if figures["feedback_phi2"] >= 1:
         raise ValueError(f"feedback factor {figures['feedback_phi2']} is not below 1")
+    if saturation:
+        figures.update(swing(run("swing", DECKS / "swing.sp")))
     return figures
 

@@ -8,6 +8,7 @@ VREF = offsets.VREF
 STEP_V = offsets.STEP_OVER_VREF * VREF
 NEEDED = ("ota_gain", "feedback_phi2", "tau_ns", "slew_v_per_us", "phi2_ns", "ota_offset_v",
           "comparator_offset_v", "noise_phi2_vrms", "ktc_phi1_vrms")
+SWING = ("swing_high_v", "swing_low_v")
 
 
 def leak(gain, feedback):
@@ -28,7 +29,22 @@ def noise_steps(phi2_vrms, phi1_vrms, step_v=STEP_V):
     return math.hypot(phi2_vrms, phi1_vrms) / step_v
 
 
-def circuit(figures, noise=True, seed=1):
+def swing_steps(figures, step_v=STEP_V):
+    """The smaller of the two saturated outputs, in DAC steps of the state.
+
+    The model clips the state symmetrically, so it takes the side that saturates first.
+    """
+    missing = [name for name in SWING if name not in figures]
+    if missing:
+        raise ValueError(f"swing figures missing: {', '.join(missing)}")
+    high, low = figures["swing_high_v"], figures["swing_low_v"]
+    if not (math.isfinite(high) and math.isfinite(low) and high > 0.0 > low):
+        raise ValueError(f"swing of {low} V to {high} V is not a range around zero")
+    return min(high, -low) / step_v
+
+
+def circuit(figures, noise=True, seed=1, clip=False):
+    """The modulator of the block figures; with clip, its state is held within the swing."""
     missing = [name for name in NEEDED if name not in figures]
     if missing:
         raise ValueError(f"block figures missing: {', '.join(missing)}")
@@ -46,4 +62,5 @@ def circuit(figures, noise=True, seed=1):
         slew_v_per_ns=1e-3 * figures["slew_v_per_us"],
         phase_ns=figures["phi2_ns"],
         step_v=STEP_V,
+        swing=swing_steps(figures) if clip else math.inf,
     )

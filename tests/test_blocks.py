@@ -64,7 +64,7 @@ def test_deck_adds_the_core_schematic_when_not_drawn(tmp_path):
 def test_every_deck_expands_to_a_title_and_one_thread(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt sieve_core a b\n.ends\n")
-    for name in ["ota_gain.sp", "step.sp", "noise_phi2.sp", "ota_offset.sp"]:
+    for name in ["ota_gain.sp", "step.sp", "noise_phi2.sp", "ota_offset.sp", "swing.sp"]:
         text = blocks.deck((blocks.DECKS / name).read_text(), "H.spice", str(netlist))
         assert not text.startswith((".", "*")), name
         assert "set num_threads=1" in text, name
@@ -163,6 +163,36 @@ def test_parameters_refuse_a_bad_figure(monkeypatch, corner, deck, old, new):
         blocks.parameters(*corner)
 
 
+SWING_LOG = ("swing_first_v = -1.66047\nswing_first_move_v = 2.5E-05\n"
+             "swing_second_v = 1.70407\nswing_second_move_v = 6.5E-05\n")
+
+
+def test_swing_only_with_saturation(monkeypatch, corner):
+    ran = fake_runs(monkeypatch, {**LOGS, "swing": SWING_LOG})
+    figures = blocks.parameters(*corner, saturation=True)
+    assert "swing" in ran
+    assert figures["swing_high_v"] == pytest.approx(1.70407)
+    assert figures["swing_low_v"] == pytest.approx(-1.66047)
+    ran = fake_runs(monkeypatch, LOGS)
+    assert "swing_high_v" not in blocks.parameters(*corner)
+    assert "swing" not in ran
+
+
+@pytest.mark.parametrize("old,new", [
+    ("swing_second_v = 1.70407\n", ""),
+    ("swing_first_move_v = 2.5E-05\n", ""),
+    ("1.70407", "-0.8"),
+    ("6.5E-05", "-3.1E-03"),
+    ("-1.66047", "-100"),
+    ("1.70407", "nan"),
+])
+def test_swing_refuses_a_bad_figure(monkeypatch, corner, old, new):
+    assert old in SWING_LOG
+    fake_runs(monkeypatch, {**LOGS, "swing": SWING_LOG.replace(old, new)})
+    with pytest.raises(ValueError):
+        blocks.parameters(*corner, saturation=True)
+
+
 def test_failed_simulation_raises(tmp_path):
     with pytest.raises(RuntimeError):
         blocks.simulate("broken", "broken deck\nr1 a 0 nonsense_value\n.control\nop\nprint v(a)\n.endc\n.end\n",
@@ -227,3 +257,40 @@ def test_gain_droop_and_feedback_of_known_circuit(tmp_path):
     assert figure(log, "ota_gain") == pytest.approx(amplifier(100), rel=1e-4)
     assert figure(log, "ota_gain_droop_pct") == pytest.approx(100 * (1 - amplifier(200) / amplifier(100)), abs=2e-3)
     assert figure(log, "feedback_phi2") == pytest.approx(6 / 11, rel=1e-4)
+
+
+def run_swing(tmp_path, edit=None, **params):
+    levels = {"first_level": -1.6, "second_level": 1.7, "second_at": 30}
+    return run_case(tmp_path, "swing_ramps.sp", {**levels, **params}, edit=edit,
+                    measure="measure_swing.spice", folder="model/decks")
+
+
+@pytest.mark.parametrize("first,second", [(-1.6, 1.7), (1.7, -1.6)])
+def test_swing_known_levels_in_either_order(tmp_path, first, second):
+    figures = blocks.swing(run_swing(tmp_path, first_level=first, second_level=second))
+    assert figures == pytest.approx({"swing_high_v": 1.7, "swing_low_v": -1.6}, abs=1e-4)
+
+
+def test_swing_still_moving_fails(tmp_path):
+    # the second ramp ends at 40 cycles, so the last phi2 still moves by 0.12 V
+    log = run_swing(tmp_path, second_at=40)
+    assert abs(figure(log, "swing_second_move_v")) == pytest.approx(3.3 / 27.75, rel=1e-3)
+    with pytest.raises(ValueError):
+        blocks.swing(log)
+
+
+def test_swing_on_one_side_fails(tmp_path):
+    with pytest.raises(ValueError):
+        blocks.swing(run_swing(tmp_path, second_level=-0.8))
+
+
+def test_swing_missing_figure_fails(tmp_path):
+    with pytest.raises(ValueError):
+        blocks.swing(run_swing(tmp_path, edit=(r'^echo "swing_first_v.*$', "")))
+
+
+def test_swing_run_too_short_fails(tmp_path):
+    # the measures at 34 cycles find no time point and keep their starting values
+    log = run_swing(tmp_path, edit=(r"^tran 5n 29.52u$", "tran 5n 20u"))
+    with pytest.raises(ValueError):
+        blocks.swing(log)

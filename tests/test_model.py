@@ -177,3 +177,62 @@ def test_hd3_figures_of_the_ideal_modulator():
     assert abs(figures["a3_error_pct"]) < 3.3
     assert abs(figures["a3_deep_error_pct"]) < 5.0
     assert abs(figures["a1_corrected_error_pct"]) < 5.0
+
+
+# integrator swing
+
+def test_swing_in_steps_from_the_side_that_clips_first():
+    for high, low in ((1.7, -1.6), (1.6, -1.7)):
+        figures = block_figures(swing_high_v=high, swing_low_v=low)
+        assert parameters.swing_steps(figures) == pytest.approx(6.0)
+        assert parameters.circuit(figures, clip=True).swing == pytest.approx(6.0)
+    assert parameters.circuit(block_figures(swing_high_v=1.7, swing_low_v=-1.6)).swing == math.inf
+
+
+@pytest.mark.parametrize("figures", [
+    block_figures(swing_high_v=1.7),
+    block_figures(swing_high_v=1.7, swing_low_v=0.4),
+    block_figures(swing_high_v=-1.7, swing_low_v=1.6),
+    block_figures(swing_high_v=float("nan"), swing_low_v=-1.6),
+])
+def test_missing_or_garbled_swing_refused(figures):
+    with pytest.raises(ValueError):
+        parameters.swing_steps(figures)
+    with pytest.raises(ValueError):
+        parameters.circuit(figures, clip=True)
+
+
+def test_clip_holds_the_state_either_way():
+    circuit = modulator.Circuit(swing=2.0)
+    assert circuit.step(1.5, 1.0) == 2.0
+    assert circuit.step(-1.5, -1.0) == -2.0
+    assert circuit.step(1.5, 0.25) == 1.75
+    for swing in (0.0, -1.0, float("nan")):
+        with pytest.raises(ValueError):
+            modulator.Circuit(swing=swing)
+
+
+def test_clip_changes_an_overloaded_window_only():
+    def signal(amplitude):
+        return lambda n: modulator.tone(n, 0.0, {1: (amplitude, 0.5)})
+
+    clipped = modulator.Circuit(swing=3.0)
+    inside = [modulator.window(signal(0.6), k, 2, True, circuit=circuit)
+              for circuit in (modulator.IDEAL, clipped) for k in (1, 3)]
+    assert inside[:2] == inside[2:]
+    overloaded = [modulator.window(signal(0.9), 1, 2, False, circuit=circuit)[0]
+                  for circuit in (modulator.IDEAL, clipped)]
+    assert overloaded[0] != overloaded[1]
+
+
+def test_trace_pairs_each_counted_bit_with_its_polarity():
+    def signal(n):
+        return modulator.tone(n, 0.1, {2: (0.4, 1.0)})
+
+    trace = []
+    count, _, _ = modulator.window(signal, 3, 2, True, state=0.4, trace=trace)
+    assert len(trace) == 288
+    flips = [1] * 144 + [-1] * 144
+    polarities = [modulator.square_wave(n, 3, True) * flips[n] for n in range(288)]
+    assert [polarity for _, polarity in trace] == polarities
+    assert sum(flip * bit for flip, (bit, _) in zip(flips, trace)) == count
