@@ -37,6 +37,10 @@ flow:
 tone: all
 	signoff sim signoff/iron_sieve.toml tone --corner tt
 
+# a tone above the input range on the extracted core, which must set the overload flags
+overload_09: all
+	signoff sim overload/overload.toml overload_09 --corner tt --out build/overload_09
+
 # the long decks with and without the transient settings, at every corner they run
 numerics: all
 	$(PYTHON) numerics/run.py --jobs $(or $(JOBS),4)
@@ -60,4 +64,4 @@ check: test
 clean:
 	rm -rf build
 
-.PHONY: all tables rtl layout plots crossings zero_mismatch flow tone numerics bench_times test check clean
+.PHONY: all tables rtl layout plots crossings zero_mismatch flow tone overload_09 numerics bench_times test check clean

@@ -58,8 +58,7 @@ side, or if either run moved by more than 2.5 mV in its last phi2. The model cli
 symmetrically at the smaller of the two ends, in DAC steps. The clip is infinite by default, so
 every other bench keeps its results exactly.
 
-The table gives the swing at each corner, from the runs of the ``overload`` bench listed under
-Results. These figures are transistor figures of the extracted core, with the bias network, the
+The table gives the swing at each corner, from the runs listed under Results. These figures are transistor figures of the extracted core, with the bias network, the
 comparator and the clock generator simulated from their schematics.
 
 .. list-table::
@@ -94,8 +93,8 @@ comparator and the clock generator simulated from their schematics.
 Study
 -----
 
-The ``overload`` bench runs the block benches and the swing bench once at its corner, builds the
-model with the corner's block parameters, offsets, seeded noise and clip, and runs each case
+The ``hd3`` bench runs the block benches and the swing bench once at its corner and, after its
+own figures, builds the model with the corner's block parameters, offsets, seeded noise and clip, and runs each case
 below as one window on each harmonic k = 0 to 4 in both the in-phase and the quadrature window.
 Every case has a noise seed of its own.
 
@@ -128,7 +127,9 @@ Results
 Every figure below comes from the model, fed by the block benches and the swing bench of the
 same run. The runs are ``signoff sim signoff/iron_sieve.toml overload --corner C`` on 2026-12-24,
 one corner at a time, with the core simulated from its extracted layout and the other blocks from
-their schematics. At these corners the block benches read OTA offsets below 1 nV and comparator
+their schematics, made while the study was a bench of its own. The study was then moved into the
+``hd3`` bench, to share its block benches, and ``signoff sim signoff/iron_sieve.toml hd3 --corner
+tt`` printed the same figures and cases at tt. The other corners were not run again. At these corners the block benches read OTA offsets below 1 nV and comparator
 offsets of 0 mV.
 
 An in-range margin is the number of bits by which the largest in-range figure could grow without
@@ -206,11 +207,6 @@ EDGE_CARRY and the carry at a run of EDGE_RUN.
      - 0.81
      - 0.81
      - 0.81
-   * - CPU time of the bench (s)
-     - 117.4
-     - 121.8
-     - 122.5
-     - 150.6
 
 The carry has no margin in whole bits at either end. The longest in-range carry is zero, which no
 threshold can go below, and a carry of one is the shortest that some 0.9 Vref windows at k = 3
@@ -238,9 +234,9 @@ window.
    * - Shortest overload carry
      - fundamental at 0 degrees, k = 3 quadrature, from rest
 
-The CPU time includes the block benches, which took 104 s to 135 s of it, and was measured on a
-loaded machine. The ``hd3`` bench, which runs the same block benches without the swing bench,
-took 92 s at tt in the same session.
+As a bench of its own the study took 117 s to 151 s of CPU time a corner, of which the block
+benches took 104 s to 135 s, on a loaded machine. Inside ``hd3`` it adds the swing bench and about
+15 s of model time, and ``hd3`` at tt took 104.4 s of CPU time with it.
 
 Not run
 -------

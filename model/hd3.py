@@ -7,7 +7,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from model import blocks, dual, harmonics, parameters, signatures  # noqa: E402
+from model import blocks, dual, harmonics, overload, parameters, signatures  # noqa: E402
 
 FUNDAMENTAL = 0.5
 OFF_TONE_ERROR = 1e-3
@@ -54,7 +54,8 @@ def off_tone_errors(circuit, error=OFF_TONE_ERROR, periods=OFF_TONE_PERIODS):
 
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    block_figures = blocks.parameters(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    block_figures = blocks.parameters(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                      saturation=True)
     circuit = parameters.circuit(block_figures, noise=True, seed=1)
     for name in parameters.NEEDED:
         print(f"{name} = {block_figures[name]:.6g}")
@@ -62,6 +63,9 @@ def main():
         print(f"{name} = {value:.4f}")
     print(f"leak = {circuit.leak:.4e}")
     print(f"noise_steps = {circuit.noise:.4e}")
+
+    # the overload flag's study shares the block benches
+    overload.report(block_figures)
     blocks.print_cpu_time()
     return 0
 

@@ -3,14 +3,13 @@ study on the model with the corner's block parameters and the integrator's swing
 
 import dataclasses
 import math
-import os
 import pathlib
 import random
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from model import blocks, modulator, parameters, signatures  # noqa: E402
+from model import modulator, parameters, signatures  # noqa: E402
 
 RUN_LIMIT = 30
 EDGE_RUN = 6
@@ -336,18 +335,15 @@ def smallest_clip(circuit, clips, phases=OVERLOAD_PHASES[::2], seed=SEED):
     return held
 
 
-def main():
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    figures = blocks.parameters(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                saturation=True)
+def report(figures):
+    """Print the study of the corner whose block figures, swing included, are given."""
     circuit = parameters.circuit(figures, noise=True, seed=SEED, clip=True)
-    for name in parameters.NEEDED + parameters.SWING:
+    for name in parameters.SWING:
         print(f"{name} = {figures[name]:.6g}")
     print(f"swing_steps = {circuit.swing:.4f}")
     print(f"run_limit = {RUN_LIMIT}")
     print(f"edge_run = {EDGE_RUN}")
     print(f"edge_carry = {EDGE_CARRY}")
-    print(f"CPU time of the block benches (seconds) = {blocks.cpu_seconds():.1f}")
 
     in_range = run_cases(circuit, in_range_cases())
     overload = run_cases(circuit, overload_cases(circuit.swing))
@@ -368,9 +364,3 @@ def main():
     if clip is None:
         raise RuntimeError("the 0.9 Vref windows are not all flagged at the corner's own swing")
     print(f"overload_clip_min_steps = {clip:.2f}")
-    blocks.print_cpu_time()
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
