@@ -7,7 +7,7 @@ dual cross-check: 0.5 Vref fundamental at 30 degrees, M = 2, parallel then the r
 .control
 set num_threads=1
 option klu
-save done word1 word0 v0 v1 v2 v3 v4 v5 v6 v7 v8 v9 v10 v11 v12 v13 v14 v15 v16 v17 d dq vdda
+save done word1 word0 ovl v0 v1 v2 v3 v4 v5 v6 v7 v8 v9 v10 v11 v12 v13 v14 v15 v16 v17 d dq vdda
 save xdut.xi.outp xdut.xi.outn xdut.xq.outp xdut.xq.outn vrefp vrefn
 tran 10n 515u 0 20n
 
@@ -21,6 +21,10 @@ echo "i11 = $&word_0"
 echo "i21 = $&word_1"
 echo "i11_swapped = $&word_2"
 echo "i21_swapped = $&word_3"
+echo "overload_i11 = $&overload_0"
+echo "overload_i21 = $&overload_1"
+echo "overload_i11_swapped = $&overload_2"
+echo "overload_i21_swapped = $&overload_3"
 
 set bit_node = d
 set modulator = xdut.xi

@@ -7,7 +7,7 @@ dual zero: inputs at VCM through their source resistors, M = 2, parallel mode
 .control
 set num_threads=1
 option klu
-save done word1 word0 v0 v1 v2 v3 v4 v5 v6 v7 v8 v9 v10 v11 v12 v13 v14 v15 v16 v17 d dq vdda
+save done word1 word0 ovl v0 v1 v2 v3 v4 v5 v6 v7 v8 v9 v10 v11 v12 v13 v14 v15 v16 v17 d dq vdda
 tran 10n 265u 0 20n
 
 let tclk = 1/1.152e6
@@ -17,6 +17,8 @@ let finished = finished and (word_2 eq -131072) and (word_3 eq -131072)
 echo "finished = $&finished"
 echo "i11 = $&word_0"
 echo "i21 = $&word_1"
+echo "overload_i11 = $&overload_0"
+echo "overload_i21 = $&overload_1"
 
 * share of ones of each modulator over the window
 let from_time = 12*tclk

@@ -57,9 +57,9 @@ one of 40 bits passed nothing, and a 40-bit port of copies of the clock hung the
 deck then read no CHOP at all and signatures of zero, while the modulator ran. The wrapper then
 had a 22-bit output, in which both signatures shared one bus (I until the sequencer was done, Q
 after). In parallel mode both signatures are written on the edge that raises done, so the final
-I would be on that bus for no time at all (finding S4). The wrapper now has a 25-bit output that
-shows one stored word at a time, stepped by a word index after done, and a word that no window
-has written reads -131072.
+I would be on that bus for no time at all (finding S4). The wrapper now has a 26-bit output that
+shows one stored word and its overload flag at a time, stepped by a word index after done, and a
+word that no window has written reads -131072.
 
 The first sequencer with the parallel mode registered its readout from the stored words as they
 stood before the edge. Word 0 of a parallel measurement is written on the edge that raises

@@ -125,6 +125,10 @@ Ports
      - out
      - 18
      - signed, the stored word at address, one clock after address
+   * - overload
+     - out
+     - 1
+     - overload flag of the stored word at address, on the same edge as readout
 
 The first version's signature_i and signature_q outputs were removed. Every signature is read
 through the address, and no test or flow step used them.
@@ -172,6 +176,56 @@ The readout is registered. On each falling edge it takes the word at the address
 that edge, as the edge leaves it, so a word written on an edge is read on that same edge. This
 matters in parallel mode, where both words of the window are written on the edge that raises done.
 
+Overload flag
+-------------
+
+Past the input range the integrator clips, and the signature of the window is wrong with nothing
+else to show it. The sequencer therefore keeps an overload flag for each window and each
+modulator, computed from the bits alone, and stores it with the signature of that window.
+
+For sample n of a window, d(n) is the modulator's bit and p(n) = s_k(n) h(n) is the chop value
+launched for that sample, where s_k(n) is the window's square wave and h(n) is +1 in the first
+half of the window and -1 in the second. The run length run(n) is 1 at n = 0 and wherever d(n) differs from
+d(n - 1), and run(n - 1) + 1 otherwise. An edge is a sample e > 0 with p(e) different from
+p(e - 1). For the latest edge e at or before n, after(n) = n - e + 1, and after(n) is 0 while the
+window has had no edge yet. The window is flagged if, at any sample n of it, either
+
+* run(n) >= RUN_LIMIT, or
+* run(n) >= EDGE_RUN, after(n) >= EDGE_CARRY and run(n) > after(n).
+
+The first clause catches a bit held at one value. The second catches a modulator whose bit
+follows the chopping polarity some samples late, as it does when the integrator is held at a
+rail, even at k = 4, where the polarity changes every 18 samples for most of the window and
+leaves no room for a long run. Every window starts the rule again from n = 0, so neither a run nor an edge carries over
+from the window before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Threshold
+     - Value
+     - Use
+   * - RUN_LIMIT
+     - 30
+     - run length that flags the window on its own
+   * - EDGE_RUN
+     - 6
+     - shortest run that can flag the window after an edge
+   * - EDGE_CARRY
+     - 2
+     - least after(n) at which such a run flags the window
+
+The thresholds are localparams of the sequencer, and the testbench takes them from it. Both
+lengths are held at RUN_LIMIT once they reach it, which changes no flag, because a run that long
+has already set it.
+
+The flag of modulator I is written with its signature on the edge that counts the last bit of
+the window, into the flag of the same address, and the flag of modulator Q likewise. The
+overload output shows the flag at address on the same edge as readout shows the word, so the
+two are read together. Reset and every accepted start clear every flag, and a refused start
+changes none. A flag that no window has written reads 0, and so do the unused addresses.
+
 Timing
 ------
 
@@ -209,8 +263,8 @@ A start while idle with mode 3, with k above 4 and sweep low, or with M odd, zer
 asserts error, leaves busy low and changes no word. The next accepted start clears error. A start
 while busy, including the wait for count 0, is ignored.
 
-Reset sets chop and chop_q high, busy, done and error low, and every stored word and the readout
-to -131072.
+Reset sets chop and chop_q high, busy, done, error and overload low, every stored word and the
+readout to -131072, and every overload flag to 0.
 
 Co-simulation wrapper
 ---------------------
@@ -230,8 +284,8 @@ d_cosim lists nodes most significant bit first. Sweep is held low.
      - 5
      - clk, rst_n, start, d, d_q
    * - out_bits
-     - 25
-     - chop, chop_q, busy, done, error, word[1:0], readout[17:0]
+     - 26
+     - chop, chop_q, busy, done, error, word[1:0], overload, readout[17:0]
 
 The plusargs ``+mode=N``, ``+harmonic=K`` and ``+periods=M`` are all required. The wrapper stops
 with ``$fatal`` when one is missing or does not fit its port (mode above 3, k above 7, M above
@@ -265,7 +319,8 @@ readout shows, so it lags w by one edge.
 
 Before E, word is 0 and readout shows word 0 as it stands, which is -131072 until the window
 that writes it has ended. After done, a deck can therefore read each word whenever word equals
-its index. Words 2 and 3 read -131072 in time-shared and parallel mode.
+its index. Words 2 and 3 read -131072 in time-shared and parallel mode. The overload bit is the
+flag of the word on readout and changes on the same edges.
 
 Verification
 ------------
@@ -289,11 +344,39 @@ all read -131072, and again after done, where every written word must equal the 
 every other word must read -131072. It also checks when done comes, that it rises once and that
 busy stays high throughout, that chop_q stays high in time-shared mode, and that fifteen bad
 settings, three of them mode 3, are refused without counting. An unreadable table row, a missing
-end line or a missing table counts as a failure. The bench makes 396 checks.
+end line or a missing table counts as a failure.
+
+The overload flag is checked against a reference of its rule in the testbench, which takes
+RUN_LIMIT, EDGE_RUN and EDGE_CARRY from the sequencer by hierarchical reference and builds its
+patterns from them. The testbench records the bit that the sequencer takes and the chop value
+that it launches for every sample. For every written word it computes the flag and the signature
+over those bits, and it checks that the chop values equal s_k(n) h(n) of its own square waves,
+so the reference works on the polarity that the sequencer launched. This is done for the cases
+of the table and for these:
+
+* the ideal modulators on a 0.9 Vref tone, past the range with a gain of 1.5 and inside it with
+  a gain of 0.75, the two modulators on either side in parallel and cross-check mode, and on
+  0.5 and 0.55 Vref with a gain of 1.5 in time-shared mode and a sweep, where the reference alone
+  gives the expected flag;
+* bits that follow the polarity EDGE_CARRY + 1 samples late, as a modulator with a clipped
+  integrator does, beside alternating bits, with the late bits in the first window and in the
+  second, on either modulator, at k = 1, at k = 4 and in sweeps of every mode;
+* single runs exactly at and one below each threshold, at every k of a cross-check sweep, in
+  both orders over the two windows of each k;
+* runs of ones that end on the last sample of a window and go on from sample 0 of the next,
+  where the count must start again, one of them reaching RUN_LIMIT on the last sample.
+
+A placed pattern must also give the reference flag that it was placed for, so a pattern that
+misses its threshold fails the bench rather than passing it. Every flag must read 0 in the 32
+clocks after each start, and every flag that no window wrote must read 0 after done. A refused
+start must leave every flag as it was, and flags are set when the refused starts are made. The
+bench makes 2,026 checks.
 
 ``make -C rtl cosim`` runs the wrapper beside a bare sequencer on random bits in the three modes
-and checks the word and readout on each of the twelve edges from E, the edge on which each word
-first appears, the control bits against the bare sequencer, and which words are written.
+and checks the word, readout and overload on each of the twelve edges from E, the edge on which
+each word first appears, the control bits against the bare sequencer, and which words are
+written. Modulator I's bit is held high for 40 clocks of the first window, so word 0 is flagged.
+The four flags must not repeat every two words, or a flag shown on the wrong edge could pass.
 
 ``make -C rtl reset`` (row sequencer_reset) applies reset at power-up, while idle, while waiting
 for count 0, in a quadrature window, in a sweep, after the last sample of a sweep, on a clock
@@ -301,9 +384,13 @@ edge, in a parallel window, after a parallel measurement, in a swapped window, a
 cross-check sweep and at 30 random moments with random modes, mode 3 among them. It counts every
 output that is x or z during reset and at each of the 32 readout addresses afterwards
 (unknown_outputs), and separately every output that differs from its reset value there
-(wrong_reset_values). The planted fault ``tests/faults/signature_not_reset.patch`` removes the
-reset of the stored words. ``tests/faults/swapped_words_by_counter.patch`` stores the two
-counters of the swapped cross-check window at each other's address and is caught by the bench.
+(wrong_reset_values). Both bits are held high through the measurements before the resets when
+idle and after a parallel measurement, and their two words must read flagged before the reset
+(unset_flags), so the reset is seen to clear set flags. The planted fault
+``tests/faults/signature_not_reset.patch`` removes the reset of the stored words.
+``tests/faults/swapped_words_by_counter.patch`` stores the two counters of the swapped
+cross-check window at each other's address, and ``tests/faults/flag_not_cleared_by_start.patch``
+drops the clearing of the flags by an accepted start. Both are caught by the bench.
 
 ``verilator --lint-only -Wall`` reports nothing on the sequencer, nor on the wrapper with the
 sequencer.
@@ -315,6 +402,23 @@ busy, done and error never differed, and chop_q stayed high. readout agreed on e
 it showed a written word, except on the edge that writes the word, where only the new sequencer
 shows it.
 
-``python3 flow/run.py`` (row sequencer_flow) on this sequencer gave 0 violations, setup and hold
-slack of 680.30 ns and 0.324 ns at the slow view, and 690.02 ns and 0.094 ns at the fast view.
-Synthesis gave 3,022 cells, 493 of them flip-flops, and the final layout holds 3,976 instances.
+``python3 flow/run.py`` (row sequencer_flow) was run once on this sequencer, overload flag
+included, outside CI. It reported 0 violations (routing, antenna and DRC) and this slack with the
+5% derate:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Slack
+     - Slow view
+     - Fast view
+   * - Setup
+     - 678.66 ns
+     - 689.59 ns
+   * - Hold
+     - 0.338 ns
+     - 0.104 ns
+
+Synthesis gave 3,206 cells, 544 of them flip-flops. The final layout holds 4,219 instances,
+fill cells aside, on a die of 76,516 um2.

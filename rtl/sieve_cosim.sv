@@ -6,10 +6,11 @@
 // Word timing, counted in falling edges from the edge E on which done rises: word w of
 // {2k, 2k + 1, 16 + 2k, 17 + 2k} is on readout, with word = w, from edge E + w until edge
 // E + w + 1, and again every fourth edge after that. Word 0 is therefore read from E on,
-// word 1 from E + 1, word 2 from E + 2 and word 3 from E + 3. Before E, word stays 0.
+// word 1 from E + 1, word 2 from E + 2 and word 3 from E + 3. Before E, word stays 0. The
+// overload bit is the flag of the word on readout and changes on the same edges.
 module sieve_cosim (
     input  logic [4:0]  in_bits,
-    output logic [24:0] out_bits
+    output logic [25:0] out_bits
 );
 
     logic [1:0] mode;
@@ -35,7 +36,7 @@ module sieve_cosim (
     assign clk   = in_bits[4];
     assign rst_n = in_bits[3];
 
-    logic chop, chop_q, busy, done, error;
+    logic chop, chop_q, busy, done, error, overload;
     logic signed [17:0] readout;
     logic [1:0] index, lag, word;
     logic [4:0] address;
@@ -56,7 +57,8 @@ module sieve_cosim (
         .busy     (busy),
         .done     (done),
         .error    (error),
-        .readout  (readout)
+        .readout  (readout),
+        .overload (overload)
     );
 
     // The index steps on the edge that raises done, which this register cannot see yet, so
@@ -78,6 +80,6 @@ module sieve_cosim (
             word <= index;
     end
 
-    assign out_bits = {chop, chop_q, busy, done, error, word, readout};
+    assign out_bits = {chop, chop_q, busy, done, error, word, overload, readout};
 
 endmodule

@@ -16,7 +16,8 @@ module sieve_sequencer (
     output logic               busy,
     output logic               done,
     output logic               error,
-    output logic signed [17:0] readout
+    output logic signed [17:0] readout,
+    output logic               overload
 );
 
     localparam logic [7:0]  LAST_PHASE    = 8'd143;
@@ -24,6 +25,11 @@ module sieve_sequencer (
     localparam logic [1:0]  TIME_SHARED   = 2'd0;
     localparam logic [1:0]  CROSS_CHECK   = 2'd2;
     localparam int          WORDS         = 10;
+
+    // overload rule
+    localparam int RUN_LIMIT  = 30;
+    localparam int EDGE_RUN   = 6;
+    localparam int EDGE_CARRY = 2;
 
     // no window reaches this count, since |MN| <= 73,728
     localparam logic signed [17:0] UNWRITTEN = 18'sh20000;
@@ -39,6 +45,8 @@ module sieve_sequencer (
         logic       first;
         logic       last;
         logic [2:0] harmonic;
+        logic       polarity_i;
+        logic       polarity_q;
     } tag_t;
 
     state_t      state;
@@ -103,6 +111,11 @@ module sieve_sequencer (
     assign wave_i = launch_second ? quadrature_wave : in_phase_wave;
     assign wave_q = launch_second ? in_phase_wave : quadrature_wave;
 
+    // q(n) = s_k(n) h(n), so a chopper crosses when exactly one is negative
+    logic polarity_i, polarity_q;
+    assign polarity_i = wave_i ^ second_half;
+    assign polarity_q = !launch_dual || (wave_q ^ second_half);
+
     logic [7:0] position_next;
     assign position_next = (launch_position == wave_length - 8'd1) ? 8'd0 : launch_position + 8'd1;
 
@@ -138,10 +151,9 @@ module sieve_sequencer (
         end else begin
             tag_launch <= '0;
 
-            // q(n) = s_k(n) h(n), so a chopper crosses when exactly one is negative
             if (launching) begin
-                chop                   <= wave_i ^ second_half;
-                chop_q                 <= !launch_dual || (wave_q ^ second_half);
+                chop                   <= polarity_i;
+                chop_q                 <= polarity_q;
                 tag_launch.valid       <= 1'b1;
                 tag_launch.second      <= launch_second;
                 tag_launch.dual        <= launch_dual;
@@ -149,6 +161,8 @@ module sieve_sequencer (
                 tag_launch.first       <= !running || (sample == 17'd0);
                 tag_launch.last        <= last_sample;
                 tag_launch.harmonic    <= launch_harmonic;
+                tag_launch.polarity_i  <= polarity_i;
+                tag_launch.polarity_q  <= polarity_q;
             end
 
             case (state)
@@ -226,6 +240,70 @@ module sieve_sequencer (
     assign total_i = (tag_wait.first ? 18'sd0 : count_i) + step_i;
     assign total_q = (tag_wait.first ? 18'sd0 : count_q) + step_q;
 
+    // overload of modulators I (0) and Q (1), with the bit of this edge taken
+    localparam int RUN_BITS = $clog2(RUN_LIMIT + 1);
+    typedef logic [RUN_BITS-1:0] run_t;
+    localparam run_t RUN_TOP = run_t'(RUN_LIMIT);
+
+    logic       window_start;
+    logic [1:0] taking, bit_now, polarity_now, bit_last, polarity_last, edge_now;
+    logic [1:0] flag, flag_next;
+    run_t [1:0] run, after, run_next, after_next;
+    assign window_start = tag_wait.first;
+    assign taking       = {tag_wait.valid && tag_wait.dual, tag_wait.valid};
+    assign bit_now      = {d_q, d};
+    assign polarity_now = {tag_wait.polarity_q, tag_wait.polarity_i};
+
+    // Both lengths stop at RUN_LIMIT. A run that long has set the flag already, and a shorter
+    // run can only exceed a shorter carry, so stopping them never changes a flag.
+    always_comb begin
+        for (int m = 0; m < 2; m++) begin
+            edge_now[m] = !window_start && (polarity_now[m] != polarity_last[m]);
+
+            if (window_start || (bit_now[m] != bit_last[m]))
+                run_next[m] = run_t'(1);
+            else if (run[m] == RUN_TOP)
+                run_next[m] = RUN_TOP;
+            else
+                run_next[m] = run[m] + run_t'(1);
+
+            // 0 until the window's first edge
+            if (window_start)
+                after_next[m] = '0;
+            else if (edge_now[m])
+                after_next[m] = run_t'(1);
+            else if ((after[m] == '0) || (after[m] == RUN_TOP))
+                after_next[m] = after[m];
+            else
+                after_next[m] = after[m] + run_t'(1);
+
+            flag_next[m] = (!window_start && flag[m])
+                           || (32'(run_next[m]) >= RUN_LIMIT)
+                           || ((32'(run_next[m]) >= EDGE_RUN) && (32'(after_next[m]) >= EDGE_CARRY)
+                               && (run_next[m] > after_next[m]));
+        end
+    end
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            bit_last      <= 2'b00;
+            polarity_last <= 2'b00;
+            run           <= '0;
+            after         <= '0;
+            flag          <= 2'b00;
+        end else begin
+            for (int m = 0; m < 2; m++) begin
+                if (taking[m]) begin
+                    bit_last[m]      <= bit_now[m];
+                    polarity_last[m] <= polarity_now[m];
+                    run[m]           <= run_next[m];
+                    after[m]         <= after_next[m];
+                    flag[m]          <= flag_next[m];
+                end
+            end
+        end
+    end
+
     // words 2k and 2k + 1 from the first window, 16 + 2k and 17 + 2k from the swapped one
     logic       store_i, store_q;
     logic [4:0] address_i, address_q;
@@ -246,6 +324,23 @@ module sieve_sequencer (
         end
         if (accept)
             stored_next = {2 * WORDS{UNWRITTEN}};
+    end
+
+    // each word's overload flag, written and cleared with the word
+    logic               flag_i, flag_q;
+    logic [2*WORDS-1:0] flags, flags_next;
+    assign flag_i = flag_next[0];
+    assign flag_q = flag_next[1];
+    always_comb begin
+        flags_next = flags;
+        for (int word = 0; word < 2 * WORDS; word++) begin
+            if (store_i && (address_i == 5'(word < WORDS ? word : word + 16 - WORDS)))
+                flags_next[word] = flag_i;
+            if (store_q && (address_q == 5'(word < WORDS ? word : word + 16 - WORDS)))
+                flags_next[word] = flag_q;
+        end
+        if (accept)
+            flags_next = '0;
     end
 
     logic       address_used;
@@ -274,6 +369,17 @@ module sieve_sequencer (
             // A word written on this edge is read at once, because in parallel mode both words
             // of the window are written on the edge that raises done.
             readout <= address_used ? stored_next[read_word] : UNWRITTEN;
+        end
+    end
+
+    // the flag of the word on readout, on the same edge
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            flags    <= '0;
+            overload <= 1'b0;
+        end else begin
+            flags    <= flags_next;
+            overload <= address_used && flags_next[read_word];
         end
     end
 

@@ -11,8 +11,8 @@ UNWRITTEN = -131072
 BITS = 18
 
 
-def bus(words, done_clock, before=0):
-    """Sources of the readout bus: word w shows from edge E + w and every fourth edge after."""
+def bus(words, done_clock, before=0, flags=(0, 0, 0, 0)):
+    """Sources of the readout bus: word w and its flag show from edge E + w and every fourth edge on."""
     done_at = done_clock * TCLK
     edges = [done_at + j * TCLK for j in range(16)]
 
@@ -26,13 +26,14 @@ def bus(words, done_clock, before=0):
     lines = [f"vdone done 0 pwl(0 0 {done_at:.12g} 0 {done_at + 1e-9:.12g} 1)"]
     lines.append(f"vword1 word1 0 pwl({levels(lambda w, value: (w >> 1) & 1)})")
     lines.append(f"vword0 word0 0 pwl({levels(lambda w, value: w & 1)})")
+    lines.append(f"vovl ovl 0 pwl({levels(lambda w, value: flags[w])})")
     for bit in range(BITS):
         lines.append(f"vb{bit} v{bit} 0 pwl({levels(lambda w, value, bit=bit: (value >> bit) & 1)})")
     return "\n".join(lines) + "\n"
 
 
-def run_bus(tmp_path, words, share=0.5, done_clock=589, bus_edit=None, edit=None):
-    text = bus(words, done_clock)
+def run_bus(tmp_path, words, share=0.5, done_clock=589, bus_edit=None, edit=None, flags=(0, 0, 0, 0)):
+    text = bus(words, done_clock, flags=flags)
     if bus_edit:
         text = re.sub(bus_edit[0], bus_edit[1], text, flags=re.MULTILINE)
     (tmp_path / "bus.spice").write_text(text)
@@ -53,6 +54,7 @@ def test_each_word_by_its_index(tmp_path, words):
     assert figure(log, "finished") == 1
     for index, value in enumerate(words):
         assert figure(log, f"word_{index}") == value
+        assert figure(log, f"overload_{index}") == 0
 
 
 @pytest.mark.parametrize("share", [0.5, 0.3, 0.6])
@@ -90,3 +92,20 @@ def test_missing_bit_stream_fails(tmp_path):
 def test_missing_bus_fails(tmp_path):
     log = run_bus(tmp_path, (3, -2, UNWRITTEN, UNWRITTEN), bus_edit=(r"^vb17 .*$", ""))
     assert re.search(r"^Error", log, re.MULTILINE | re.IGNORECASE)
+
+
+@pytest.mark.parametrize("flags", [(1, 0, 0, 0), (0, 0, 0, 1), (0, 1, 1, 0)])
+def test_set_flag_is_not_finished(tmp_path, flags):
+    # each flag is read with its own word, so a flag read a clock early or late lands on a neighbour
+    log = run_bus(tmp_path, (-68, 120, 7, -1), flags=flags)
+    assert figure(log, "finished") == 0
+    for index, flag in enumerate(flags):
+        assert figure(log, f"overload_{index}") == flag
+        assert figure(log, f"word_{index}") == (-68, 120, 7, -1)[index]
+    assert figure(log, "ones_pct") == 0
+
+
+def test_missing_flag_fails(tmp_path):
+    log = run_bus(tmp_path, (3, -2, UNWRITTEN, UNWRITTEN), bus_edit=(r"^vovl .*$", ""))
+    assert re.search(r"^Error", log, re.MULTILINE | re.IGNORECASE)
+    assert figure(log, "finished") == 0

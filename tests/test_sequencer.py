@@ -22,6 +22,7 @@ def test_reset_test_in_icarus():
     assert done.returncode == 0, done.stderr
     assert re.findall(r"^unknown_outputs = (\d+)$", done.stdout, re.MULTILINE) == ["0"], done.stdout
     assert re.findall(r"^wrong_reset_values = (\d+)$", done.stdout, re.MULTILINE) == ["0"], done.stdout
+    assert re.findall(r"^unset_flags = (\d+)$", done.stdout, re.MULTILINE) == ["0"], done.stdout
 
 
 def test_cosim_wrapper_in_icarus():

@@ -41,13 +41,14 @@ vreset reset_source 0 pwl(0 0 {10.2*tclk} 0 {10.2*tclk+1n} {vdd})
 vstart start_source 0 pwl(0 0 {9.2*tclk} 0 {9.2*tclk+1n} {vdd} {11.2*tclk} {vdd} {11.2*tclk+1n} 0)
 abridge_in [clk reset_source start_source d dq] [clk_d reset_d start_d d_d dq_d] bridge_in
 .model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n)
-asequencer [clk_d reset_d start_d d_d dq_d] [chop_d chopq_d busy_d done_d error_d word1_d word0_d
+asequencer [clk_d reset_d start_d d_d dq_d] [chop_d chopq_d busy_d done_d error_d word1_d word0_d ovl_d
 + s17 s16 s15 s14 s13 s12 s11 s10 s9 s8 s7 s6 s5 s4 s3 s2 s1 s0] sequencer
 abridge_chop [chop_d] [chop_a] bridge_chop
 .model bridge_chop dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 rchop chop_a chop 1k
 
-* readout bus after done, one volt a set bit: the word index and the word it shows
-abridge_word [done_d word1_d word0_d s17 s16 s15 s14 s13 s12 s11 s10 s9 s8 s7 s6 s5 s4 s3 s2 s1 s0]
-+ [done word1 word0 v17 v16 v15 v14 v13 v12 v11 v10 v9 v8 v7 v6 v5 v4 v3 v2 v1 v0] bridge_word
+* readout bus after done, one volt a set bit: the word index, the word it shows and the word's
+* overload flag
+abridge_word [done_d word1_d word0_d ovl_d s17 s16 s15 s14 s13 s12 s11 s10 s9 s8 s7 s6 s5 s4 s3 s2 s1 s0]
++ [done word1 word0 ovl v17 v16 v15 v14 v13 v12 v11 v10 v9 v8 v7 v6 v5 v4 v3 v2 v1 v0] bridge_word
 .model bridge_word dac_bridge(out_low=0 out_high=1 t_rise=1n t_fall=1n)

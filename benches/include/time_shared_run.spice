@@ -3,7 +3,7 @@ set num_threads=1
 
 * KLU solves the same matrix as the default sparse solver, a fifth faster on the extracted core
 option klu
-save done word1 word0 v0 v1 v2 v3 v4 v5 v6 v7 v8 v9 v10 v11 v12 v13 v14 v15 v16 v17 d vdda
+save done word1 word0 ovl v0 v1 v2 v3 v4 v5 v6 v7 v8 v9 v10 v11 v12 v13 v14 v15 v16 v17 d vdda
 save xdut.xi.outp xdut.xi.outn vrefp vrefn
 tran 10n 515u 0 20n
 
@@ -23,4 +23,6 @@ let to_time = 588*tclk
 echo "finished = $&finished"
 echo "i11 = $&i11"
 echo "i21 = $&i21"
+echo "overload_i11 = $&overload_0"
+echo "overload_i21 = $&overload_1"
 echo "ones_pct = $&ones_pct"

@@ -7,19 +7,20 @@ module tb_sieve_cosim;
     localparam logic signed [17:0] UNWRITTEN = 18'sh20000;
 
     logic clk = 1'b0, rst_n = 1'b0, start = 1'b0, d = 1'b0, d_q = 1'b0;
-    logic [24:0] out_bits;
+    logic [25:0] out_bits;
 
     sieve_cosim dut (.in_bits({clk, rst_n, start, d, d_q}), .out_bits(out_bits));
 
-    logic chop, chop_q, busy, done, error;
+    logic chop, chop_q, busy, done, error, overload;
     logic [1:0] word;
     logic signed [17:0] readout;
-    assign {chop, chop_q, busy, done, error, word, readout} = out_bits;
+    assign {chop, chop_q, busy, done, error, word, overload, readout} = out_bits;
 
     // the same sequencer on its own, read through its address afterwards
     integer mode_arg, harmonic_arg, periods_arg;
     logic [4:0] address = 5'd0;
     logic reference_chop, reference_chop_q, reference_busy, reference_done, reference_error;
+    logic reference_overload;
     logic signed [17:0] reference_readout;
 
     initial begin
@@ -44,17 +45,21 @@ module tb_sieve_cosim;
         .busy     (reference_busy),
         .done     (reference_done),
         .error    (reference_error),
-        .readout  (reference_readout)
+        .readout  (reference_readout),
+        .overload (reference_overload)
     );
 
     always #(PERIOD / 2) clk = ~clk;
 
-    // random bits, unlike for the two modulators
-    integer seed = 11;
+    // Random bits, unlike for the two modulators. Modulator I's bit is held high for 40 clocks
+    // of the first window, so its first word is flagged.
+    integer seed = 11, since_start = 0;
     always @(posedge clk) begin
-        d <= $random(seed);
-        d_q <= $random(seed);
+        d <= 1'($random(seed)) | (since_start >= 150 && since_start < 190);
+        d_q <= 1'($random(seed));
     end
+    always @(negedge clk)
+        since_start <= (busy || start) ? since_start + 1 : 0;
 
     integer failures = 0, checks = 0;
 
@@ -70,7 +75,9 @@ module tb_sieve_cosim;
 
     logic [1:0]         seen_word [0:EDGES-1];
     logic signed [17:0] seen_readout [0:EDGES-1];
+    logic               seen_overload [0:EDGES-1];
     logic signed [17:0] words [0:3];
+    logic               flags [0:3];
     integer mismatches, early, first_seen, clocks;
     logic dual_written;
 
@@ -82,7 +89,8 @@ module tb_sieve_cosim;
         @(negedge clk) #2 start = 1'b0;
         check("started", busy === 1'b1 && error === 1'b0, $sformatf("busy %b error %b", busy, error));
 
-        // before done: the control bits follow the sequencer and word stays 0
+        // before done: the control bits follow the sequencer and word stays 0, on word 0
+        address = {2'b00, harmonic_arg[2:0]} << 1;
         mismatches = 0;
         early = 0;
         clocks = 0;
@@ -90,18 +98,20 @@ module tb_sieve_cosim;
             if ({chop, chop_q, busy, done, error}
                 !== {reference_chop, reference_chop_q, reference_busy, reference_done, reference_error})
                 mismatches++;
-            if (word !== 2'd0)
+            if (word !== 2'd0 || {readout, overload} !== {reference_readout, reference_overload})
                 early++;
             @(negedge clk) #2;
             clocks++;
         end
         check("done", done === 1'b1, $sformatf("done %b after %0d clocks", done, clocks));
-        check("word before done", early == 0, $sformatf("word other than 0 on %0d clocks", early));
+        check("word before done", early == 0,
+              $sformatf("word other than 0, or readout and overload other than word 0's, on %0d clocks", early));
 
         // edge E, on which done rises, and the edges after it
         for (int edge_index = 0; edge_index < EDGES; edge_index++) begin
             seen_word[edge_index] = word;
             seen_readout[edge_index] = readout;
+            seen_overload[edge_index] = overload;
             if ({chop, chop_q, busy, done, error}
                 !== {reference_chop, reference_chop_q, reference_busy, reference_done, reference_error})
                 mismatches++;
@@ -112,7 +122,9 @@ module tb_sieve_cosim;
         // the four words through the sequencer's own address
         for (int w = 0; w < 4; w++) begin
             address = {w[1], harmonic_arg[2:0], w[0]};
-            @(negedge clk) #2 words[w] = reference_readout;
+            @(negedge clk) #2;
+            words[w] = reference_readout;
+            flags[w] = reference_overload;
         end
 
         for (int edge_index = 0; edge_index < EDGES; edge_index++)
@@ -120,6 +132,18 @@ module tb_sieve_cosim;
                   seen_word[edge_index] === 2'(edge_index % 4) && seen_readout[edge_index] === words[edge_index % 4],
                   $sformatf("word %0d readout %0d, expected word %0d readout %0d", seen_word[edge_index],
                             seen_readout[edge_index], edge_index % 4, words[edge_index % 4]));
+        for (int edge_index = 0; edge_index < EDGES; edge_index++)
+            check($sformatf("overload on edge E + %0d", edge_index),
+                  seen_overload[edge_index] === flags[edge_index % 4],
+                  $sformatf("overload %b, expected the flag %b of word %0d", seen_overload[edge_index],
+                            flags[edge_index % 4], edge_index % 4));
+
+        // A flag shown one to three edges off its word is caught only if the four flags do not
+        // repeat every two words.
+        check("flags of the words", flags[0] === 1'b1 && {flags[0], flags[1]} !== {flags[2], flags[3]},
+              $sformatf("%b %b %b %b, the held bits must flag word 0 and the flags must not repeat every two words",
+                        flags[0], flags[1], flags[2], flags[3]));
+
         for (int w = 0; w < 4; w++) begin
             first_seen = -1;
             for (int edge_index = EDGES - 1; edge_index >= 0; edge_index--)

@@ -11,7 +11,7 @@ module tb_sieve_sequencer_reset;
     logic [2:0] harmonic = 3'd1;
     logic [9:0] periods = 10'd2;
     logic [4:0] address = 5'd0;
-    logic chop, chop_q, busy, done, error;
+    logic chop, chop_q, busy, done, error, overload;
     logic signed [17:0] readout;
 
     sieve_sequencer dut (.*);
@@ -20,31 +20,33 @@ module tb_sieve_sequencer_reset;
 
     integer unknown = 0;
     integer wrong = 0;
+    integer unset = 0;
     integer checks = 0;
     integer seed = 7;
 
     task automatic check_known(input string when);
         checks++;
-        if ((^{chop, chop_q, busy, done, error, readout}) === 1'bx) begin
+        if ((^{chop, chop_q, busy, done, error, readout, overload}) === 1'bx) begin
             unknown++;
-            $display("unknown output %s, address %0d, at %0t: chop %b chop_q %b busy %b done %b error %b readout %h",
-                     when, address, $time, chop, chop_q, busy, done, error, readout);
+            $display("unknown output %s, address %0d, at %0t: chop %b chop_q %b busy %b done %b error %b readout %h overload %b",
+                     when, address, $time, chop, chop_q, busy, done, error, readout, overload);
         end
     endtask
 
     // the values that reset leaves, until the next start
     task automatic check_reset_values(input string when);
-        if ({chop, chop_q, busy, done, error} !== 5'b11000 || readout !== UNWRITTEN) begin
+        if ({chop, chop_q, busy, done, error} !== 5'b11000 || readout !== UNWRITTEN || overload !== 1'b0) begin
             wrong++;
-            $display("wrong value %s, address %0d, at %0t: chop %b chop_q %b busy %b done %b error %b readout %0d",
-                     when, address, $time, chop, chop_q, busy, done, error, readout);
+            $display("wrong value %s, address %0d, at %0t: chop %b chop_q %b busy %b done %b error %b readout %0d overload %b",
+                     when, address, $time, chop, chop_q, busy, done, error, readout, overload);
         end
     endtask
 
-    // random bits from both modulators
+    // random bits from both modulators, or ones while held
+    logic held = 1'b0;
     always @(posedge clk) begin
-        d <= $random(seed);
-        d_q <= $random(seed);
+        d <= 1'($random(seed)) | held;
+        d_q <= 1'($random(seed)) | held;
     end
 
     // the sequencer's sample count
@@ -64,6 +66,24 @@ module tb_sieve_sequencer_reset;
         while (aligned && clocks % 144 != 0) @(negedge clk) #2;
         start = 1'b1;
         @(negedge clk) #2 start = 1'b0;
+    endtask
+
+    // Words measured on held bits must be flagged before the reset, or the reset would clear
+    // nothing that the test can see.
+    task automatic check_flagged(input string when, input logic [4:0] first, input logic [4:0] second);
+        address = first;
+        @(negedge clk) #1;
+        if (overload !== 1'b1) begin
+            unset++;
+            $display("flag unset %s, address %0d: overload %b", when, address, overload);
+        end
+        address = second;
+        @(negedge clk) #1;
+        if (overload !== 1'b1) begin
+            unset++;
+            $display("flag unset %s, address %0d: overload %b", when, address, overload);
+        end
+        address = 5'd0;
     endtask
 
     // reset, then every output at every readout address
@@ -89,10 +109,13 @@ module tb_sieve_sequencer_reset;
         // power-up, nothing defined yet
         #(PERIOD * 0.3) reset_now("at power-up");
 
-        // idle after a finished measurement
+        // idle after a finished measurement, flagged
+        held = 1'b1;
         launch(1'b1, 2'd0, 1'b0, 3'd1, 10'd2);
         wait (done);
+        held = 1'b0;
         repeat (10) @(negedge clk);
+        check_flagged("when idle", 5'd2, 5'd3);
         #5 reset_now("when idle");
 
         // waiting for count 0, from a start seen on count 51
@@ -127,9 +150,12 @@ module tb_sieve_sequencer_reset;
         launch(1'b1, 2'd1, 1'b0, 3'd3, 10'd2);
         repeat (150) @(negedge clk);
         #5 reset_now("in a parallel window");
+        held = 1'b1;
         launch(1'b1, 2'd1, 1'b0, 3'd1, 10'd2);
         wait (done);
-        repeat (3) @(negedge clk);
+        held = 1'b0;
+        check_flagged("after a parallel measurement", 5'd2, 5'd3);
+        repeat (1) @(negedge clk);
         #5 reset_now("after a parallel measurement");
 
         // cross-check mode, in the swapped window and at the end of a sweep
@@ -150,9 +176,11 @@ module tb_sieve_sequencer_reset;
             #($urandom(seed) % 800) reset_now($sformatf("in random round %0d", round));
         end
 
-        $display("reset test: %0d checks, %0d unknown, %0d wrong values", checks, unknown, wrong);
+        $display("reset test: %0d checks, %0d unknown, %0d wrong values, %0d flags unset", checks, unknown, wrong,
+                 unset);
         $display("unknown_outputs = %0d", unknown);
         $display("wrong_reset_values = %0d", wrong);
+        $display("unset_flags = %0d", unset);
         $finish;
     end
 

@@ -17,6 +17,10 @@ echo "word_0 = $&word_0"
 echo "word_1 = $&word_1"
 echo "word_2 = $&word_2"
 echo "word_3 = $&word_3"
+echo "overload_0 = $&overload_0"
+echo "overload_1 = $&overload_1"
+echo "overload_2 = $&overload_2"
+echo "overload_3 = $&overload_3"
 set bit_node = d
 let tclk = 1/1.152e6
 let from_time = 12*tclk
