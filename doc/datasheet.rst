@@ -230,6 +230,52 @@ Operating range
    * - Window length M
      - even, 2 to 512 tone periods
 
+Overload flag
+-------------
+
+Above the input range the integrator clips and the signatures read low. At tt on the extracted
+core a 0.9 Vref tone at 30 degrees and M = 2 reads 0.853 Vref (``make overload_09``). The
+sequencer therefore flags overload for each window and each modulator, from the bits and the
+chopping polarity alone, and stores the flag with the window's words. The output overload shows
+the flag of the word at the readout address on the same edge as readout, and reset and every
+accepted start clear it. A word whose flag is set must not be used.
+
+A window is flagged when, at any sample, a run of equal bits reaches RUN_LIMIT, or a run of at
+least EDGE_RUN bits carries on for at least EDGE_CARRY samples past an edge of the chopping
+polarity. The sequencer reference gives the rule in full.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Threshold
+     - Value (bits)
+   * - RUN_LIMIT
+     - 30
+   * - EDGE_RUN
+     - 6
+   * - EDGE_CARRY
+     - 1
+
+The thresholds were chosen on the model, fed at each corner by the block benches and clipped at
+the swing of the integrator's own block bench (from 1.51 V at ss_hot to 1.85 V at ff_cold, differential, on the weaker side).
+The rows below come from the ``hd3`` bench at every corner. The onset comes from the same runs, for
+information.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value at every corner (model)
+   * - In-range windows flagged (DC at 0.6 Vref, tones and mixes, every k, M = 2 to 512)
+     - 0 of 2740 (row overload_flag_in_range)
+   * - 0.9 Vref windows not flagged (every k, M = 2, 4 and 512, from rest and either rail)
+     - 0 of 920 (row overload_flag_at_09)
+   * - Onset on a rising fundamental, M = 2
+     - no window flagged up to 0.67 Vref, every window flagged from 0.81 Vref
+
+Between 0.6 Vref and about 0.8 Vref a window may read with or without its flag, so the range
+of the datasheet stays 0.6 Vref.
+
 Results
 -------
 

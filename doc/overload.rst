@@ -238,12 +238,48 @@ As a bench of its own the study took 117 s to 151 s of CPU time a corner, of whi
 benches took 104 s to 135 s, on a loaded machine. Inside ``hd3`` it adds the swing bench and about
 15 s of model time, and ``hd3`` at tt took 104.4 s of CPU time with it.
 
+Transistor run at 0.9 Vref
+--------------------------
+
+``make overload_09`` runs ``signoff sim overload/overload.toml overload_09 --corner tt``, a copy of
+the time-shared tone deck at 0.9 Vref (720 mV differential), 30 degrees and M = 2, through the
+sequencer in Icarus. The configuration ``overload/overload.toml`` includes the sign-off
+configuration and adds this bench alone, so the run stays outside CI. It was run once on
+2026-12-24 at tt, with the core simulated from its extracted layout and the other blocks from
+their schematics, and with the long decks' transient settings as they stood before the settings
+of the design notes (Run time of the long benches) were taken.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - I11, I21 (counts)
+     - 204, -116
+   * - Amplitude read
+     - 0.853 Vref (-5.19% of 0.9 Vref), 30.9 degrees
+   * - Residue-corrected amplitude
+     - 0.853 Vref (-5.18%)
+   * - Overload flag of I11 and of I21
+     - 1 and 1
+   * - finished
+     - 0, since a set flag fails it
+   * - Largest differential output over the windows
+     - 1.91 V and -1.87 V
+
+Both flags are set, and the deck's finished condition, which every long deck shares, reads 0.
+The residue-corrected amplitude is as low as the raw one, so the error is the integrator's
+clipping and not quantization. The largest output exceeds the swing bench's 1.70 V and -1.66 V
+because it is read at every timepoint, switching spikes included, where the swing bench reads the
+settled end of phi2. The in-range side is held by every long deck at 0.5 Vref, each of which
+finishes only with every flag it reads clear.
+
 Not run
 -------
 
 The following were not run:
 
-- a transistor run with the sequencer's flag, at 0.9 Vref or in range
+- a transistor run at 0.9 Vref at any corner other than tt, or at another k
 - in-range windows that start from a rail, as after an overloaded window
 - offsets of mismatch samples, since the corners are nominal
 - M = 512 in overload from a rail, and window lengths between 64 and 512 in range

@@ -403,7 +403,7 @@ it showed a written word, except on the edge that writes the word, where only th
 shows it.
 
 ``python3 flow/run.py`` (row sequencer_flow) was run once on this sequencer, overload flag
-included, outside CI. It reported 0 violations (routing, antenna and DRC) and this slack with the
+included (EDGE_CARRY = 1), outside CI. It reported 0 violations (routing, antenna and DRC) and this slack with the
 5% derate:
 
 .. list-table::
@@ -414,11 +414,10 @@ included, outside CI. It reported 0 violations (routing, antenna and DRC) and th
      - Slow view
      - Fast view
    * - Setup
-     - 678.66 ns
-     - 689.59 ns
+     - 679.37 ns
+     - 689.70 ns
    * - Hold
-     - 0.338 ns
-     - 0.104 ns
+     - 0.323 ns
+     - 0.093 ns
 
-Synthesis gave 3,206 cells, 544 of them flip-flops. The final layout holds 4,219 instances,
-fill cells aside, on a die of 76,516 um2.
+Synthesis gave 3,196 cells, 544 of them flip-flops, and the die is 275.69 um square.
