@@ -261,7 +261,7 @@ def bench():
 
 
 def run_bench(bench, table):
-    done = subprocess.run(["vvp", "-n", str(bench), f"+table={table}"], capture_output=True, text=True,
+    done = subprocess.run(["vvp", "-n", str(bench), f"+table={table}", "+table_only"], capture_output=True, text=True,
                           timeout=300)
     figures = re.findall(r"^failures = (\d+)$", done.stdout, re.MULTILINE)
     assert len(figures) == 1, done.stdout + done.stderr

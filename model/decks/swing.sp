@@ -13,7 +13,8 @@ vinn inn_source 0 {vcm_level}
 rinn inn_source inn 1k
 
 .control
-.include $ROOT/benches/include/transient_options.spice
+set num_threads=1
+option klu
 save outp outn
 tran 1n 29.52u 0 10n
 let tclk = 1/1.152e6

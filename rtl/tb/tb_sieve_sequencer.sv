@@ -898,73 +898,76 @@ module tb_sieve_sequencer;
         for (int c = 0; c < cases; c++)
             run_case(c);
 
-        // modulators past the range and inside it; a gain of 0.75 keeps 0.9 Vref inside
-        modulator_case("past_range_time_shared_k1", 0, 0, 1, 0.9, 1.5, 1.5);
-        modulator_case("in_range_time_shared_k1", 0, 0, 1, 0.5, 1.5, 1.5);
-        modulator_case("past_range_q_parallel_k4", 1, 0, 4, 0.9, 0.75, 1.5);
-        modulator_case("past_range_i_parallel_k4", 1, 0, 4, 0.9, 1.5, 0.75);
-        modulator_case("past_range_i_cross_k1", 2, 0, 1, 0.9, 1.5, 0.75);
-        modulator_case("past_range_q_cross_k3", 2, 0, 3, 0.9, 0.75, 1.5);
-        modulator_case("past_range_sweep", 0, 1, 0, 0.9, 1.5, 1.5);
-        modulator_case("in_range_sweep", 0, 1, 0, 0.55, 1.5, 1.5);
+        // +table_only runs the table's cases alone, for the tests of the table reader
+        if (!$test$plusargs("table_only")) begin
+            // modulators past the range and inside it; a gain of 0.75 keeps 0.9 Vref inside
+            modulator_case("past_range_time_shared_k1", 0, 0, 1, 0.9, 1.5, 1.5);
+            modulator_case("in_range_time_shared_k1", 0, 0, 1, 0.5, 1.5, 1.5);
+            modulator_case("past_range_q_parallel_k4", 1, 0, 4, 0.9, 0.75, 1.5);
+            modulator_case("past_range_i_parallel_k4", 1, 0, 4, 0.9, 1.5, 0.75);
+            modulator_case("past_range_i_cross_k1", 2, 0, 1, 0.9, 1.5, 0.75);
+            modulator_case("past_range_q_cross_k3", 2, 0, 3, 0.9, 0.75, 1.5);
+            modulator_case("past_range_sweep", 0, 1, 0, 0.9, 1.5, 1.5);
+            modulator_case("in_range_sweep", 0, 1, 0, 0.55, 1.5, 1.5);
 
-        // lagging and alternating bits, in both orders over measurements, windows and modulators
-        mixed_case("lagging_first_time_shared_k1", 0, 0, 1, 20'b0001);
-        mixed_case("lagging_second_time_shared_k1", 0, 0, 1, 20'b0100);
-        mixed_case("lagging_second_time_shared_k4", 0, 0, 4, 20'b0100);
-        mixed_case("lagging_first_time_shared_k4", 0, 0, 4, 20'b0001);
-        mixed_case("lagging_i_parallel_k1", 1, 0, 1, 20'b01);
-        mixed_case("lagging_q_parallel_k1", 1, 0, 1, 20'b10);
-        mixed_case("lagging_q_parallel_k4", 1, 0, 4, 20'b10);
-        mixed_case("lagging_i_parallel_k4", 1, 0, 4, 20'b01);
-        mixed_case("lagging_outer_cross_k1", 2, 0, 1, 20'b1001);
-        mixed_case("lagging_inner_cross_k1", 2, 0, 1, 20'b0110);
-        mixed_case("lagging_inner_cross_k4", 2, 0, 4, 20'b0110);
-        mixed_case("lagging_outer_cross_k4", 2, 0, 4, 20'b1001);
-        mixed_case("lagging_even_time_shared_sweep", 0, 1, 0, 20'b00010001000100010001);
-        mixed_case("lagging_odd_time_shared_sweep", 0, 1, 0, 20'b01000100010001000100);
-        mixed_case("lagging_parallel_sweep", 1, 1, 0, 20'b00000000001001100110);
-        mixed_case("lagging_parallel_sweep_swapped", 1, 1, 0, 20'b00000000000110011001);
-        mixed_case("lagging_cross_sweep", 2, 1, 0, 20'b10010110100101101001);
-        mixed_case("lagging_cross_sweep_swapped", 2, 1, 0, 20'b01101001011010010110);
+            // lagging and alternating bits, in both orders over measurements, windows and modulators
+            mixed_case("lagging_first_time_shared_k1", 0, 0, 1, 20'b0001);
+            mixed_case("lagging_second_time_shared_k1", 0, 0, 1, 20'b0100);
+            mixed_case("lagging_second_time_shared_k4", 0, 0, 4, 20'b0100);
+            mixed_case("lagging_first_time_shared_k4", 0, 0, 4, 20'b0001);
+            mixed_case("lagging_i_parallel_k1", 1, 0, 1, 20'b01);
+            mixed_case("lagging_q_parallel_k1", 1, 0, 1, 20'b10);
+            mixed_case("lagging_q_parallel_k4", 1, 0, 4, 20'b10);
+            mixed_case("lagging_i_parallel_k4", 1, 0, 4, 20'b01);
+            mixed_case("lagging_outer_cross_k1", 2, 0, 1, 20'b1001);
+            mixed_case("lagging_inner_cross_k1", 2, 0, 1, 20'b0110);
+            mixed_case("lagging_inner_cross_k4", 2, 0, 4, 20'b0110);
+            mixed_case("lagging_outer_cross_k4", 2, 0, 4, 20'b1001);
+            mixed_case("lagging_even_time_shared_sweep", 0, 1, 0, 20'b00010001000100010001);
+            mixed_case("lagging_odd_time_shared_sweep", 0, 1, 0, 20'b01000100010001000100);
+            mixed_case("lagging_parallel_sweep", 1, 1, 0, 20'b00000000001001100110);
+            mixed_case("lagging_parallel_sweep_swapped", 1, 1, 0, 20'b00000000000110011001);
+            mixed_case("lagging_cross_sweep", 2, 1, 0, 20'b10010110100101101001);
+            mixed_case("lagging_cross_sweep_swapped", 2, 1, 0, 20'b01101001011010010110);
 
-        // runs across the boundary of two windows
-        boundary_case("run_limit_at_window_end", 0, 0, 1, 2'b01);
-        boundary_case("runs_across_windows", 1, 1, 0, 2'b10);
+            // runs across the boundary of two windows
+            boundary_case("run_limit_at_window_end", 0, 0, 1, 2'b01);
+            boundary_case("runs_across_windows", 1, 1, 0, 2'b10);
 
-        // runs one below and at each threshold, every k, both orders
-        threshold_case("run_limit_edge_run_below_first", 0, 0);
-        threshold_case("run_limit_edge_run_at_first", 0, 1);
-        threshold_case("edge_carry_run_after_below_first", 2, 0);
-        threshold_case("edge_carry_run_after_at_first", 2, 1);
+            // runs one below and at each threshold, every k, both orders
+            threshold_case("run_limit_edge_run_below_first", 0, 0);
+            threshold_case("run_limit_edge_run_at_first", 0, 1);
+            threshold_case("edge_carry_run_after_below_first", 2, 0);
+            threshold_case("edge_carry_run_after_at_first", 2, 1);
 
-        // bad settings
-        refuse(2'd0, 1'b0, 3'd5, 10'd2);
-        refuse(2'd0, 1'b0, 3'd7, 10'd4);
-        refuse(2'd0, 1'b0, 3'd1, 10'd3);
-        refuse(2'd0, 1'b0, 3'd1, 10'd0);
-        refuse(2'd0, 1'b0, 3'd2, 10'd514);
-        refuse(2'd0, 1'b0, 3'd0, 10'd1023);
-        refuse(2'd0, 1'b1, 3'd0, 10'd5);
-        refuse(2'd0, 1'b1, 3'd3, 10'd0);
-        refuse(2'd1, 1'b0, 3'd5, 10'd2);
-        refuse(2'd1, 1'b1, 3'd0, 10'd7);
-        refuse(2'd2, 1'b0, 3'd6, 10'd4);
-        refuse(2'd2, 1'b0, 3'd1, 10'd514);
+            // bad settings
+            refuse(2'd0, 1'b0, 3'd5, 10'd2);
+            refuse(2'd0, 1'b0, 3'd7, 10'd4);
+            refuse(2'd0, 1'b0, 3'd1, 10'd3);
+            refuse(2'd0, 1'b0, 3'd1, 10'd0);
+            refuse(2'd0, 1'b0, 3'd2, 10'd514);
+            refuse(2'd0, 1'b0, 3'd0, 10'd1023);
+            refuse(2'd0, 1'b1, 3'd0, 10'd5);
+            refuse(2'd0, 1'b1, 3'd3, 10'd0);
+            refuse(2'd1, 1'b0, 3'd5, 10'd2);
+            refuse(2'd1, 1'b1, 3'd0, 10'd7);
+            refuse(2'd2, 1'b0, 3'd6, 10'd4);
+            refuse(2'd2, 1'b0, 3'd1, 10'd514);
 
-        // mode 3, with settings that are good otherwise
-        refuse(2'd3, 1'b0, 3'd1, 10'd2);
-        refuse(2'd3, 1'b1, 3'd0, 10'd4);
-        refuse(2'd3, 1'b0, 3'd0, 10'd512);
+            // mode 3, with settings that are good otherwise
+            refuse(2'd3, 1'b0, 3'd1, 10'd2);
+            refuse(2'd3, 1'b1, 3'd0, 10'd4);
+            refuse(2'd3, 1'b0, 3'd0, 10'd512);
 
-        // a good start clears the error
-        mode = 2'd1;
-        sweep = 1'b0;
-        harmonic = 3'd1;
-        periods = 10'd2;
-        start = 1'b1;
-        @(negedge clk) #2 start = 1'b0;
-        check("good start after a refused one", busy && !error, $sformatf("busy %b error %b", busy, error));
+            // a good start clears the error
+            mode = 2'd1;
+            sweep = 1'b0;
+            harmonic = 3'd1;
+            periods = 10'd2;
+            start = 1'b1;
+            @(negedge clk) #2 start = 1'b0;
+            check("good start after a refused one", busy && !error, $sformatf("busy %b error %b", busy, error));
+        end
 
         $display("sequencer bench: %0d checks, %0d failures", checks, failures);
         $display("failures = %0d", failures);
