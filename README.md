@@ -106,6 +106,9 @@ make plots          # the datasheet's curves (hd3 and ota_loop at tt) and the la
 make crossings      # the shortest benches at the crossings, written to doc/crossings.rst
 make zero_mismatch  # zero on transistors beside the model at two seeds, doc/zero_mismatch.rst
 make flow           # the sequencer through the OpenROAD flow in build/flow, and its figures
+make overload_09    # the tone deck at 0.9 Vref at tt, which must set both overload flags
+make numerics       # the long decks with and without the transient settings (JOBS=4 at a time)
+make bench_times    # each bench's CPU time from the last make check
 ```
 
 `make tone` builds the sizing tables, the sequencer and the core's layout, runs the `tone` bench at tt on the extracted core (the block benches and the tone deck, about ten minutes of one core) and prints the signatures `i11` and `i21`, the recovered amplitude `a1_amplitude_vref` and `a1_amplitude_mv` (differential), the phase `a1_phase_deg`, the errors `a1_error_pct` and `a1_gain_error_pct`, and the model's agreement `di11` and `di21`.
@@ -125,10 +128,12 @@ The project needs ngspice 45 with XSPICE and its Icarus co-simulation (`ivlng`),
 | `flow/` | the OpenROAD configuration, constraints and script of the sequencer, and the reading of its reports |
 | `layout/` | the gdstk script of the integrator core (capacitor array, transistors, channel) and its picture |
 | `crossings/` | the configuration of the crossing corners, outside `signoff/`, and the script of `make crossings` |
-| `model/` | the modulator model with its leak, settling, offsets and noise, the signature arithmetic, the modes of the dual configuration, the block benches that feed it, and the commands of the benches `tone`, `agree_225`, `hd3`, `offset_mc` and `dual_gain` |
+| `overload/` | the configuration and deck of the transistor run at 0.9 Vref (`make overload_09`), outside `signoff/` |
+| `numerics/` | the comparison of the long decks' transient settings (`make numerics`) and the table of each bench's CPU time (`make bench_times`) |
+| `model/` | the modulator model with its leak, settling, offsets and noise, the signature arithmetic, the modes of the dual configuration, the block benches that feed it, the overload flag's rule and study, and the commands of the benches `tone`, `agree_225`, `hd3` (with the overload study), `offset_mc` and `dual_gain` |
 | `signoff/` | the configurations of the analyzer and of the drawn core, the locked limits and the open items |
 | `tests/` | Python tests and planted faults |
-| `doc/` | datasheet, design review, design notes and the sequencer's reference |
+| `doc/` | datasheet, design review, design notes, the sequencer's reference and the overload flag's reference |
 
 ## Run times
 
