@@ -201,53 +201,200 @@ rises to 0.16 a sample and ``hd3`` reads -98.9% at tt.
 Run time of the long benches
 ----------------------------
 
-The tone deck at tt on the extracted core (expanded from a ``signoff sim`` of ``tone``, run
-alone with ``rusage all``) takes 285,199 timepoints over its 599 clocks, 476 a clock, of which
-77,827 (27%) are rejected, and 1,063,380 Newton iterations. Of its 544 s of analysis, device
-evaluation takes 381 s (70%), factoring 86 s, solving 21 s and truncation 21 s. The time
-therefore goes to the number of timepoints that the switching edges of every clock need, and not
-to the co-simulation, whose events are few (one CHOP change at most a clock and the readout words
-at the end).
+The long decks (``tone``, ``zero``, ``agree_225``, ``dual_tone``, ``dual_crosscheck`` and
+``dual_zero``) each simulate about 600 clocks of the extracted core, and together they took about
+158 of the 215 CPU-minutes of a clean-clone CI in the previous release. The tone deck at tt
+(expanded from a ``signoff sim`` of ``tone``, run alone with ``rusage all``) takes 285,199
+timepoints over its 599 clocks, 476 a clock, of which 77,827 (27%) are rejected, and 1,063,380
+Newton iterations. Of its 544 s of analysis, device evaluation takes 381 s (70%), factoring 86 s,
+solving 21 s and truncation 21 s.
 
-ngspice 45 sets trtol to 1 in any deck with XSPICE devices and ignores ``option trtol``; only the
-variable ``xtrtol`` overrides it. Each setting below was run on the same expanded deck at tt in
-one session, so the times compare as ratios.
+Profile over one clock
+~~~~~~~~~~~~~~~~~~~~~~
+
+A copy of the same expanded tone deck, stopped after 52 us (60 clocks), was run at tt with
+``rusage all`` and its accepted timepoints were binned by their place in the clock. It took
+28,587 timepoints, of which 7,852 (27%) were rejected, and 106,487 Newton iterations. Device
+evaluation took 58% of the analysis, factoring 12%, truncation 4% and solving 3%. ngspice does
+not break down the remaining quarter, which is spent outside these four, where the event-driven
+part of the XSPICE devices runs among other bookkeeping.
+
+About 344 points a clock are accepted, and 90% of them fall within 20 ns after one of the two
+CLK edges. The median events of a clock, counted from the rising edge, are phi2 falling at
+6.6 ns, the comparator's strobe at 14.8 ns, phi1 rising at 15.1 ns, D at 15.2 ns and the delayed
+phi1 at 17.8 ns (about 144 points in these 20 ns), and from the falling edge at 434.3 ns, phi1
+falling at 440.5 ns, phi2 rising at 449.2 ns and the delayed phi2 at 451.8 ns (about 139 points).
+The quiet part of each half clock is crossed in about 12 points at the 20 ns tmax. CHOP changes
+at most once a clock, and the readout bridges only after done. The time therefore goes to the
+non-overlapping clock edges and the comparator's regeneration, each resolved at every clock,
+and to device evaluation at each of those points.
+
+Settings tried
+~~~~~~~~~~~~~~
+
+ngspice 45 sets trtol to 1 in any deck with XSPICE devices and ignores ``option trtol``, and only
+the variable ``xtrtol`` overrides it. ``option bypass=1`` skips the evaluation of a device whose
+terminal voltages have not moved since the last iteration. Neither changes a device, a source
+or what a row reads. On the 52 us copy at tt, run side by side, bypass kept the same 28,587
+timepoints and cut device evaluation by 24%, and ``xtrtol`` 2 cut the accepted points from 344
+to 259 a clock. Bypass with ``xtrtol`` 2 took 0.67 of the time as built, the same with a tmax
+of 50 ns 0.65 (19,793 timepoints), and bypass with ``xtrtol`` 3 0.67.
+
+A setting can't be judged by raw counts or boundary states. A bit decided within a hair of the
+threshold flips, the trajectory moves by a whole DAC step and a signature by 2 to 4 counts, while
+the residue-corrected figures move by hundredths. A setting is therefore taken only where, at
+every corner that a deck runs, the residue-corrected fundamental stays within 0.05% (absolute)
+of the run as built, every residue-corrected signature (the zero decks' and the model
+agreement's) within 0.2 count, and every row stays met. ``make numerics`` runs bypass alone,
+``xtrtol`` 2 alone and both, beside a run as built, at every corner of every long deck, six runs
+at a time, and judges each run against the run as built at its corner. Each variant is a copy
+of the project whose ``benches/include/transient_options.spice`` carries that variant's lines
+and no other. The CPU time is user plus system time of ``signoff sim`` and every simulator it
+waited for, block benches included for the command benches ``tone`` and ``agree_225``. The runs
+shared the machine with each other, so a ratio holds to about a tenth.
+
+The table gives each long deck at each of its corners. The first column holds the run as built
+(CPU time, raw signatures), and each other column the CPU time of the setting as a ratio of it,
+the raw signatures where they moved, and the verdict. The runs are ``make numerics`` on
+2026-12-24 (``numerics/run.py --jobs 6``), with the core simulated from its extracted layout and
+the other blocks from their schematics, on commit f109771, before the overload flag's bridge and
+reads were added to the decks.
 
 .. list-table::
    :header-rows: 1
 
-   * - Setting
-     - Timepoints
-     - Analysis time
-     - I11, I21
-     - Boundary states (DAC steps)
-   * - trtol 1 (as built)
-     - 285,199
-     - 544 s
-     - 120, -68
-     - 0.637, -1.152, 0.529, -0.591, 0.421
-   * - ``option trtol=2`` or ``=3``, ``option itl4=30``
-     - 285,199
-     - 557 s to 568 s
-     - 120, -68
-     - unchanged (the options have no effect)
-   * - ``set xtrtol=2``
-     - 211,416
-     - 415 s (0.76)
-     - 120, -68
-     - 0.660, -1.119, 0.567, -0.542, 0.479
-   * - ``set xtrtol=3``
-     - 180,192
-     - 391 s (0.72)
-     - 120, -66
-     - 0.674, -1.117, 0.630, -0.442, 0.583
-   * - ``option method=gear``
-     - not finished
-     - over 660 s
-     -
-     -
+   * - Deck
+     - Corner
+     - As built: CPU (s), I11, I21
+     - Both
+     - bypass alone
+     - xtrtol 2 alone
+   * - ``dual_crosscheck``
+     - tt
+     - 2181, 120, -68
+     - 0.64, I21 -64, passes
+     - 0.70, passes
+     - 0.65, passes
+   * - ``tone``
+     - tt
+     - 889, 120, -68
+     - 0.67, I21 -64, passes
+     - 0.83, passes
+     - 0.80, passes
+   * - ``tone``
+     - ss_hot
+     - 875, 120, -68
+     - 0.69, passes
+     - 0.77, passes
+     - 0.75, I11 124, I21 -64, passes
+   * - ``tone``
+     - ss_cold
+     - 1042, 120, -68
+     - 0.67, I21 -58, fails (row model_agreement_i21 missed; row fundamental_gain missed; ``a1_gain_error_pct`` -3.3215; ``di21_corrected`` -10.0159)
+     - 0.62, I21 -64, passes
+     - 0.63, I11 110, I21 -56, fails (row fundamental_typical missed; row fundamental missed; row model_agreement_i11 missed; row model_agreement_i21 missed; row fundamental_gain missed; ``a1_gain_error_pct`` -10.4863; ``di11_corrected`` +10.0110; ``di21_corrected`` -7.9996)
+   * - ``tone``
+     - ff_cold
+     - 1004, 120, -64
+     - 0.77, I21 -68, passes
+     - 0.67, passes
+     - 0.80, passes
+   * - ``agree_225``
+     - tt
+     - 964, -100, 92
+     - 0.69, I21 96, passes
+     - 0.70, passes
+     - 0.75, passes
+   * - ``agree_225``
+     - ff_cold
+     - 997, -100, 96
+     - 0.76, I21 92, passes
+     - 0.78, passes
+     - 0.88, passes
+   * - ``zero``
+     - tt
+     - 858, 0, 0
+     - 0.69, passes
+     - 0.78, passes
+     - 0.74, passes
+   * - ``zero``
+     - ss_hot
+     - 770, 0, 0
+     - 0.73, passes
+     - 0.75, passes
+     - 0.74, passes
+   * - ``zero``
+     - ss_cold
+     - 822, 0, 0
+     - 0.64, I11 2, I21 -2, fails (``i11_corrected`` +2.0073; ``i21_corrected`` -1.9722)
+     - 0.75, passes
+     - 0.75, passes
+   * - ``zero``
+     - ff_cold
+     - 757, 0, 0
+     - 0.74, passes
+     - 0.79, passes
+     - 0.88, passes
+   * - ``dual_tone``
+     - ss_hot
+     - 816, 120, -64
+     - 0.66, passes
+     - 0.77, passes
+     - 0.77, I21 -68, passes
+   * - ``dual_tone``
+     - ss_cold
+     - 1071, 120, -68
+     - 0.63, I21 -60, fails (row dual_fundamental_gain missed; ``a1_gain_error_pct`` -2.6928)
+     - 0.66, I21 -64, passes
+     - 0.70, I11 108, I21 -58, fails (row dual_fundamental missed; row dual_fundamental_gain missed; ``a1_gain_error_pct`` -9.7669)
+   * - ``dual_tone``
+     - ff_cold
+     - 1076, 120, -64
+     - 0.75, I21 -68, passes
+     - 0.68, I21 -68, passes
+     - 0.74, I21 -68, passes
+   * - ``dual_zero``
+     - ff_cold
+     - 1132, 0, 0
+     - 0.73, passes
+     - 0.63, passes
+     - 0.66, passes
 
-A trtol of 2 keeps the counts at tt but moves the integrator state by up to 0.06 of a DAC step
-over the run, about the whole of the model agreement's residue-corrected difference, and 3 moves
-I21 by 2 counts. The long decks therefore keep trtol 1. The CPU time that the dual configuration
-adds is recorded in the README as an overrun.
+The largest moves of the runs that passed were 0.036% on a fundamental and 0.050 count on a
+residue-corrected signature for bypass, both well inside their limits. Raw counts moved by
+quantization in several runs of every setting, by 4 counts at most where the setting passed.
+
+``xtrtol`` 2 fails at ss_cold, alone and with bypass, in the tone, the dual tone and (with
+bypass) the zero deck. Alone it read the tone as 110 and -56 for 120 and -68, which the model
+restarted from the run's own states does not follow (residue-corrected agreement of +10.0 and
+-8.0 counts), and with bypass the zero deck read I11 = 2 and I21 = -2, with residue-corrected
+signatures of +2.0 and -2.0. A copy of the tone deck with both settings at ss_cold, saving D,
+CLK, CHOP and the integrator's output, shows the mechanism. The charge integrated in each sample
+agrees with the run as built within 0.013 DAC step, and D read in each phi2 gives 120 and -68
+in both runs. In 58 of the 600 clocks, however, D crossed mid-rail about 9 ns after the falling
+edge of CLK, where every one of the 315 crossings of the run as built lies 17 ns to 43 ns after
+the rising edge, after the strobe. The sequencer takes D on that falling edge, so in those
+clocks it counted the bit before the one that the DAC fed back, and the signature moved while
+the integrator did not. The looser truncation probably left the StrongARM at its slowest corner
+unresolved within the strobe, so that its latch took a value only when the comparator was reset.
+The comparator's internal nodes were not saved, so this was not confirmed.
+
+Bypass alone passes at every corner of every long deck, and the long decks run with
+``option bypass=1`` and keep trtol 1 (``benches/include/transient_options.spice``). Over the 14
+runs the setting took 0.72 of the CPU time as built (10,969 s against 15,255 s), from 0.62
+(``tone`` at ss_cold) to 0.83 (``tone`` at tt). The aim of two thirds is reached by 3 of the 14
+runs (``tone`` at ss_cold, ``dual_zero`` at ff_cold and ``dual_tone`` at ss_cold) and missed by
+the other 11, ``tone`` at ff_cold narrowly (0.672). The README gives the CPU time of every bench in
+the clean-clone CI run with this setting and the budget that follows from it.
+
+Next lever
+~~~~~~~~~~
+
+With device evaluation cut by bypass, the time goes to the count of timepoints, and 90% of them
+resolve the clock generator's edges and the comparator's regeneration. The lever that the
+profile points to next is that count, which ``xtrtol`` 2 cuts from 344 to 259 accepted points a
+clock. Beside the run as built it took 0.63 to 0.88 of the CPU time alone (0.74 over the 14
+runs) and 0.63 to 0.77 with bypass (0.69 over the 14 runs). It can be taken only once the
+comparator's decision is kept resolved at ss_cold, for example by a breakpoint at each strobe,
+which holds the step short through the regeneration alone. This was not tried. The tmax of the
+quiet half clocks is a lesser lever: 50 ns for 20 ns took the 52 us copy from 0.67 to 0.65.
