@@ -165,6 +165,12 @@ def parameters(folder, header, netlist, saturation=False):
     if figures["feedback_phi2"] >= 1:
         raise ValueError(f"feedback factor {figures['feedback_phi2']} is not below 1")
     if saturation:
-        figures.update(swing(run("swing", DECKS / "swing.sp")))
+        figures.update(saturation_figures(folder, header, netlist))
     return figures
+
+
+def saturation_figures(folder, header, netlist):
+    """The integrator's swing each way, from the swing bench."""
+    text = deck((DECKS / "swing.sp").read_text(), header, netlist)
+    return swing(simulate("swing", text, pathlib.Path(folder)))
 

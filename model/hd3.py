@@ -54,8 +54,8 @@ def off_tone_errors(circuit, error=OFF_TONE_ERROR, periods=OFF_TONE_PERIODS):
 
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    block_figures = blocks.parameters(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                      saturation=True)
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    block_figures = blocks.parameters(folder, header, netlist)
     circuit = parameters.circuit(block_figures, noise=True, seed=1)
     for name in parameters.NEEDED:
         print(f"{name} = {block_figures[name]:.6g}")
@@ -64,8 +64,14 @@ def main():
     print(f"leak = {circuit.leak:.4e}")
     print(f"noise_steps = {circuit.noise:.4e}")
 
-    # the overload flag's study shares the block benches
-    overload.report(block_figures)
+    # The overload study shares the block benches. A swing bench that can't be read leaves the
+    # overload rows without figures, which fails them, and keeps the figures above.
+    try:
+        swing = blocks.saturation_figures(folder, header, netlist)
+    except (ValueError, RuntimeError) as error:
+        print(f"overload study not run: {error}", file=sys.stderr)
+    else:
+        overload.report({**block_figures, **swing})
     blocks.print_cpu_time()
     return 0
 
