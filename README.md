@@ -29,18 +29,18 @@ Every device is a 1.8 V device of SKY130, at a supply of 1.62 V to 1.98 V and -4
 
 ## Results
 
-The figures below come from the whole `signoff run` of `signoff/iron_sieve.toml` and `signoff/sieve_core.toml` inside a clean-clone `.ci/run` on this machine, on 2026-12-24, on commit 540b74f. The integrator core (`sieve_core`: chopper, DAC, OTA and the feedback capacitors) is simulated from its extracted layout in every row, and the bias network, the comparator and the clock generator from their schematics, with the sequencer in Icarus through d_cosim where it acts. Rows marked model come from the Python model, whose parameters are taken at each corner from block benches of the same netlists in the same run. The datasheet (`doc/datasheet.rst`) holds the same results with the model's parameters and the main curves.
+The figures below come from the whole `signoff run` of `signoff/iron_sieve.toml` and `signoff/sieve_core.toml` inside a clean-clone `.ci/run` on this machine, on 2026-12-24, on commit 911f7c9, with the long decks under `option bypass=1` (see Run times for that run's verdict). The integrator core (`sieve_core`: chopper, DAC, OTA and the feedback capacitors) is simulated from its extracted layout in every row, and the bias network, the comparator and the clock generator from their schematics, with the sequencer in Icarus through d_cosim where it acts. Rows marked model come from the Python model, whose parameters are taken at each corner from block benches of the same netlists in the same run. The datasheet (`doc/datasheet.rst`) holds the same results with the model's parameters and the main curves.
 
 ### Single configuration
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist |
 |---|---|---|---|---|---|---|
-| Fundamental error, 0.5 Vref tone at 30 degrees, M = 2 (`tone`) | within 5% | 0.30% | 0.30% | 0.30% | -1.10% | core extracted |
-| The same with the boundary residues removed (`tone`) | within 0.9% | -0.021% | 0.049% | 0.024% | 0.009% | core extracted |
+| Fundamental error, 0.5 Vref tone at 30 degrees, M = 2 (`tone`) | within 5% | 0.30% | 0.30% | -1.10% | -1.10% | core extracted |
+| The same with the boundary residues removed (`tone`) | within 0.9% | -0.009% | 0.032% | -0.001% | 0.040% | core extracted |
 | Fundamental error at 225 degrees (`agree_225`) | within 5% | -1.18% | | | 0.81% | core extracted |
-| The same with the boundary residues removed | within 0.9% | -0.024% | | | 0.002% | core extracted |
+| The same with the boundary residues removed | within 0.9% | -0.005% | | | 0.028% | core extracted |
 | I11 and I21 with zero input, M = 2 (`zero`) | within 4 counts | 0, 0 | 0, 0 | 0, 0 | 0, 0 | core extracted |
-| Share of ones of D over both zero windows (`zero`) | 40% to 60% | 50.00% | 49.99% | 50.00% | 50.00% | core extracted |
+| Share of ones of D over both zero windows (`zero`) | 40% to 60% | 50.00% | 50.00% | 50.00% | 50.00% | core extracted |
 | I11 and I21 with zero input over 20 mismatch seeds (`offset_mc`) | within 4 counts | at most 2 | | | | model fed by transistor benches |
 | OTA DC gain in integrator feedback (`ota_loop`) | at least 50 dB | 64.7 dB | 63.7 dB | 64.6 dB | 63.8 dB | core extracted |
 | Differential phase margin, worse of phi1 and phi2 (`ota_loop`, also core_phase_margin) | at least 60 degrees | 80.6 | 86.5 | 82.3 | 76.9 | core extracted |
@@ -51,25 +51,27 @@ The figures below come from the whole `signoff run` of `signoff/iron_sieve.toml`
 | Third harmonic at -40 dBc over M = 256 (`hd3`) | within 10% | -0.73% | -0.73% | -0.73% | -0.73% | model |
 | Third harmonic at -50 dBc over M = 512 (`hd3`, stretch) | within 10% | 1.44% | -1.86% | 1.44% | 1.44% | model |
 | Model minus transistors, I11 and I21 of the 30 degree tone (`tone`) | within 3 counts | 0, 0 | 0, 0 | 0, 0 | 0, 0 | model and core extracted |
-| The same with the boundary residues removed (`tone`, printed) | | -0.04, 0.03 | -0.13, 0.08 | -0.09, 0.05 | -0.08, 0.07 | model and core extracted |
+| The same with the boundary residues removed (`tone`, printed) | | -0.05, 0.04 | -0.10, 0.08 | -0.04, 0.08 | -0.12, 0.09 | model and core extracted |
 | Model minus transistors at 225 degrees (`agree_225`) | within 3 counts | 0, 0 | | | 0, 0 | model and core extracted |
 | Integrator step per bit against Cdac Vref / Cf (`dac_step`) | within 0.1% | -0.67% | -0.49% | -0.58% | -0.70% | core extracted |
 | Comparator hysteresis (`comparator`) | within 0.5 mV | 0 | 0 | 0 | 0 | schematic |
-| Sequencer bench against the model's signatures, every mode (`sequencer`) | 0 failures | 0 of 396 checks | | | | RTL |
+| Sequencer bench against the model's signatures, every mode (`sequencer`) | 0 failures | 0 of 2026 checks | | | | RTL |
 | Unknown outputs after reset (`sequencer_reset`) | 0 | 0 | | | | RTL |
 | Routing, antenna and DRC violations of the stock flow (`sequencer_flow`) | 0 | 0 | | | | OpenROAD |
-| Setup and hold slack, slow view, 5% derate (`sequencer_flow`) | at least 0 ns | 680.30 ns, 0.324 ns | | | | OpenROAD |
-| Setup and hold slack, fast view, 5% derate (`sequencer_flow`) | at least 0 ns | 690.02 ns, 0.094 ns | | | | OpenROAD |
+| Setup and hold slack, slow view, 5% derate (`sequencer_flow`) | at least 0 ns | 679.37 ns, 0.323 ns | | | | OpenROAD |
+| Setup and hold slack, fast view, 5% derate (`sequencer_flow`) | at least 0 ns | 689.70 ns, 0.093 ns | | | | OpenROAD |
+| In-range windows flagged as overloaded, 2740 windows (`hd3`) | 0 | 0 | 0 | 0 | 0 | model with the swing bench |
+| 0.9 Vref windows left unflagged, 920 windows (`hd3`) | 0 | 0 | 0 | 0 | 0 | model with the swing bench |
 
 ### Dual configuration
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist |
 |---|---|---|---|---|---|---|
-| Fundamental error, 0.5 Vref at 30 degrees, M = 2, parallel mode (`dual_tone`; at tt the first window of `dual_crosscheck`) | within 5% | 0.30% | -1.10% | 0.30% | -1.10% | core extracted |
-| The same with each modulator's boundary residues removed | within 0.9% | -0.033% | 0.012% | -0.002% | 0.017% | core extracted |
+| Fundamental error, 0.5 Vref at 30 degrees, M = 2, parallel mode (`dual_tone`; at tt the first window of `dual_crosscheck`) | within 5% | 0.30% | -1.10% | -1.10% | 0.30% | core extracted |
+| The same with each modulator's boundary residues removed | within 0.9% | -0.022% | -0.005% | -0.027% | 0.053% | core extracted |
 | Cross-check difference, I11 of I minus I11 of Q, and I21 of Q minus I21 of I (`dual_crosscheck`) | within 10 counts | 0, 0 | | | | core extracted |
-| The same with the boundary residues removed (printed) | | 0.002, -0.002 | | | | core extracted |
-| Cross-check mean, fundamental error (printed) | | 0.30%, -0.034% corrected | | | | core extracted |
+| The same with the boundary residues removed (printed) | | 0.006, -0.008 | | | | core extracted |
+| Cross-check mean, fundamental error (printed) | | 0.30%, -0.026% corrected | | | | core extracted |
 | I11 of I and I21 of Q with zero input, parallel mode (`dual_zero`) | within 4 counts | | | | 0, 0 | core extracted |
 | Share of ones of DI and DQ over the zero window (`dual_zero`) | 40% to 60% | | | | 50.00%, 50.00% | core extracted |
 | Analog supply power (`dual_power`) | at most 0.55 mW (goal 0.2 mW) | 0.141 mW | | | | core extracted |
@@ -84,7 +86,7 @@ The figures below come from the whole `signoff run` of `signoff/iron_sieve.toml`
 | Differential phase margin, the same load (`ota_loop_dual`) | at least 60 degrees | 80.6 | 86.6 | 82.3 | 76.9 | core extracted |
 | Common-mode phase margin, the same load (`ota_loop_dual`) | at least 60 degrees | 87.4 | 86.7 | 86.7 | 87.4 | core extracted |
 
-The run of `signoff/iron_sieve.toml` ended in SIGNOFF OPEN with one open item, the step per bit, which misses its limit at every corner and stands in `signoff/pending` after three attempts, whose records the row carries as out of reach. The four planted faults (the DAC switches on D alone, the stored signatures left out of reset, the pmos cascode-gate pair with its source on the rail, and the two counters' words swapped in the cross-check's second window) were each caught. `signoff/sieve_core.toml` ended in SIGNOFF PASS: the drawn core is 325 um by 86 um and passes DRC, LVS and extraction. The tone generator of the specification's later work is not built and stands in `signoff/pending`.
+The run of `signoff/iron_sieve.toml` ended in SIGNOFF FAIL. Every row was met apart from the step per bit, which misses its limit at every corner and stands in `signoff/pending` after three attempts, whose records the row carries as out of reach. Of the five planted faults, four were caught (the DAC switches on D alone, the stored signatures left out of reset, the two counters' words swapped in the cross-check's second window, and the overload flag not cleared by an accepted start), and the fifth, the pmos cascode-gate pair with its source on the rail, left `hd3` without figures instead of failing its third-harmonic row, which is repaired on commit b6d1be0 as Run times describes. The overload flag was set at 0.9 Vref on transistors in the run recorded in `doc/overload.rst` (`make overload_09`). `signoff/sieve_core.toml` ended in SIGNOFF PASS: the drawn core is 325 um by 86 um and passes DRC, LVS and extraction. The tone generator of the specification's later work is not built and stands in `signoff/pending`.
 
 The tone at ss_hot reads 0.30% (I21 = -68) in this run, where the previous release's README gave -1.10% (I21 = -64), and its residue-corrected error moved from 0.044% to 0.049%. The decks now read the signatures by readout address after done, and the co-simulation's bridges change at other moments, so the transistor run takes other timepoints. A state within a fraction of a count of the comparator's threshold at a window boundary then falls the other way, which moves a signature by whole counts while the corrected figure stays put. The model agreement reads 0 counts at every corner in both runs.
 
@@ -137,32 +139,46 @@ The project needs ngspice 45 with XSPICE and its Icarus co-simulation (`ivlng`),
 
 ## Run times
 
-Wall time of each run, read from the run folders of the clean-clone CI run above, with up to eight runs at a time on eight cores and the extracted core. Each ngspice run has one thread, so a run's wall time is close to its CPU time; the OpenROAD flow runs two threads.
+Each bench's own CPU time in the clean-clone CI run of commit 911f7c9 on 2026-12-24, read by `make bench_times` style from the run folders: a deck's ngspice `rusage time` (its analyses) and a command bench's printed CPU time of itself and every simulator it waited for. The long decks run with `option bypass=1`. The sequencer's Icarus benches print no CPU time and are left out (about 1.5 CPU-minutes together); the checks that `signoff` makes itself (the core's extraction, LVS and DRC) are not in the table either.
 
-| Bench | tt | ss_hot | ss_cold | ff_cold | CPU-minutes |
-|---|---|---|---|---|---|
-| tone (block benches, then 594 clocks) | 614 s | 576 s | 661 s | 650 s | 41.7 |
-| zero (594 clocks) | 536 s | 513 s | 608 s | 595 s | 37.5 |
-| agree_225 (block benches, then 594 clocks) | 621 s | | | 668 s | 21.5 |
-| dual_tone (parallel, 304 clocks, two modulators) | | 519 s | 603 s | 606 s | 28.8 |
-| dual_crosscheck (594 clocks, two modulators) | 1106 s | | | | 18.4 |
-| dual_zero (parallel, 304 clocks, two modulators) | | | | 596 s | 9.9 |
-| hd3 (block benches, then the model) | 57 s | 55 s | 57 s | 59 s | 3.8 |
-| offset_mc (20 seeds) | 437 s in all | | | | 7.3 |
-| dual_gain (20 seeds) | 547 s in all | | | | 9.1 |
-| settle (two runs, reltol 1e-5 and 5e-6) | | 71 s | | | 1.2 |
-| settle_dual (one run) | 102 s | 98 s | 109 s | 109 s | 7.0 |
-| dac_step (two runs) | 65 s | 64 s | 69 s | 71 s | 4.5 |
-| ota_loop | 32 s | 13 s | 21 s | 22 s | 1.5 |
-| ota_loop_dual | 58 s | 33 s | 78 s | 77 s | 4.1 |
-| clockgen | 16 s | 16 s | 15 s | 16 s | 1.1 |
-| clockgen_dual | 43 s | 42 s | 39 s | 40 s | 2.7 |
-| comparator | 22 s | 22 s | 21 s | 23 s | 1.5 |
-| startup | 24 s | 20 s | 25 s | 34 s | 1.7 |
-| power and dual_power (40 clocks) | 46 s and 118 s | | | | 2.7 |
-| sequencer_flow (two threads) | 555 s | | | | about 18 |
-| sequencer and sequencer_reset | 23 s | | | | 0.4 |
+| Bench | Runs (CPU seconds) | CPU-minutes |
+|---|---|---|
+| tone (block benches, then 594 clocks) | tt 560, ss_hot 542, ss_cold 606, ff_cold 640 | 39.1 |
+| dual_tone (parallel, two modulators) | ss_hot 647, ss_cold 742, ff_cold 762 | 35.8 |
+| zero (594 clocks) | tt 519, ss_hot 479, ss_cold 554, ff_cold 555 | 35.1 |
+| agree_225 (block benches, then 594 clocks) | tt 626, ff_cold 679 | 21.8 |
+| dual_crosscheck (594 clocks, two modulators) | tt 1293 | 21.6 |
+| sequencer_flow (two threads) | 1073 | 17.9 |
+| dual_gain (20 seeds) | 32 to 50 a seed | 14.2 |
+| dual_zero (parallel, two modulators) | ff_cold 732 | 12.2 |
+| settle_dual | tt 126, ss_hot 128, ss_cold 127, ff_cold 133 | 8.6 |
+| offset_mc (20 seeds) | 22 to 29 a seed | 8.2 |
+| hd3 (block benches, swing bench, model and overload study) | tt 94, ss_hot 93, ss_cold 99, ff_cold 108 | 6.5 |
+| dac_step | tt 76, ss_hot 71, ss_cold 75, ff_cold 79 | 5.0 |
+| ota_loop_dual | tt 51, ss_hot 30, ss_cold 92, ff_cold 95 | 4.5 |
+| clockgen_dual | tt 55, ss_hot 58, ss_cold 52, ff_cold 55 | 3.7 |
+| dual_power | tt 153 | 2.5 |
+| startup | tt 25, ss_hot 23, ss_cold 27, ff_cold 41 | 1.9 |
+| comparator | tt 23, ss_hot 24, ss_cold 23, ff_cold 27 | 1.6 |
+| ota_loop | tt 36, ss_hot 12, ss_cold 19, ff_cold 21 | 1.5 |
+| settle | ss_hot 82 | 1.4 |
+| clockgen | tt 16, ss_hot 19, ss_cold 18, ff_cold 16 | 1.2 |
+| power | tt 53 | 0.9 |
+| all benches in the table | | 245.2 |
 
-The whole of `.ci/run` in a clean clone with an empty HOME, on commit 540b74f, took 41 min 4 s of wall time and 224.6 min of CPU time (user 13,336 s and system 139 s) on this machine, with the sizing tables, the layout, the tests, the OpenROAD flow, both configurations and the planted faults (132 s), and ended in SIGNOFF OPEN for `signoff/iron_sieve.toml` and SIGNOFF PASS for `signoff/sieve_core.toml`. It was run again, whole, on commit 046fa00, which changes only documents and one reason text: exit 0 with the same figures, in 37 min 24 s of wall time and 202.3 min of CPU time, on a machine that carried less other load. Both runs overrun the aims of CI, about 200 CPU-minutes and about 30 minutes of wall time on eight cores. Of this, the dual configuration's benches take about 82 CPU-minutes (the three long dual benches 57, the dual-load benches 14, `dual_gain` 9 and `dual_power` 2). The tone is simulated once a corner now that `tone` prints the model's agreement, where the previous release's `agree` bench took about 44 CPU-minutes to simulate it again. The wall time is set by the order in which `signoff run` takes the rows: the locked rows come first, so the long dual benches start about 20 minutes into the run, and `dual_crosscheck` alone takes 18 minutes after that. On a machine of two cores the same work would take about 112 minutes at this speed, and on one that also runs twice as slow it would pass the 120 minutes that CI is given.
+That whole `.ci/run` in a clean clone with an empty HOME took 50 min 1 s of wall time and 257.0 CPU-minutes (user 15,281 s and system 136 s) on this session's machine. It ended in exit 1, because the planted fault `pmos_cascode_gate_on_rail` was not caught: under the fault the swing bench that `hd3` now runs for the overload study could not be read, `hd3` exited with an error, and the third-harmonic row it must fail gave no value. `hd3` now keeps its own figures and leaves only the overload rows without figures when the swing bench fails (commit b6d1be0); `signoff sim` of `hd3` at tt then missed third_harmonic at -98.9% with the fault and met every row without it. A second clean-clone CI run on that commit was started but had not finished when this README was written, so its verdict and times are not recorded here. The other figures of this README come from the first run, whose rows were all met apart from the open item and the fault check.
 
-The long decks were not made faster. Their time goes to device evaluation (70% of the tone's analysis) over 476 timepoints a clock, of which 27% are rejected, while the co-simulation's events are few. ngspice holds trtol at 1 in decks with XSPICE devices, and the only setting that cut the tone's time (`xtrtol` 2, a ratio of 0.76 in one session) moved the integrator state by up to 0.06 of a DAC step, so it was not taken (`doc/design_notes.rst`, Run time of the long benches). The long decks use the KLU solver, which took `tone` at tt from 588 s to 469 s of CPU time in the previous release (a ratio of 0.80, measured side by side in one session).
+### Budget
+
+| Item | CPU-minutes |
+|---|---|
+| Previous release, clean-clone CI (06bae9d, another machine) | 215 |
+| This run, clean-clone CI (911f7c9, this machine) | 257 |
+| of which the six long decks, with bypass | 165.6 |
+| the same decks as built on this machine, at the measured 0.72 | about 230 |
+| saving of bypass on this machine | about 64 |
+| loopback of the tone generator, one tone deck at one corner (four corners) | about 10 (39) |
+| three more blocks extracted, 7% to 14% of the long decks in all (8% to 15% each) | 12 to 23 (40 to 87) |
+| projection | about 279 to 319 (up to 383) |
+
+The same work took longer on this machine than in the previous release, so the CPU-minutes of the two releases do not compare: the tone deck as built took 889 s of CPU time at tt in this session's settings comparison, where the previous release's README gave 614 s of wall time. Measured side by side in one session, bypass took the long decks to 0.72 of their CPU time (0.62 to 0.83 by deck and corner), and it was the only setting that held every residue-corrected figure at every corner (`doc/design_notes.rst`, Run time of the long benches). The aim of two thirds a long deck was reached by 3 of the 14 runs, and the aims of CI were missed: 257 CPU-minutes against 170, and 50 minutes of wall time against about 30, of which the long dual benches, which `signoff run` starts about 20 minutes in, take the last 25. On a machine of two cores at this speed the run would take about 129 minutes, over the 120 that CI is given. The projection passes 200 CPU-minutes in every case. The next lever that the profile points to is the count of timepoints at the clock edges, which `xtrtol` 2 cuts by a quarter (0.74 of the CPU time alone, 0.69 with bypass, over the 14 runs) but which fails at ss_cold until the comparator's regeneration is held to a fine step; it is named in the design notes and was not tried.
