@@ -280,7 +280,8 @@ Results
 -------
 
 Every figure below comes from the whole ``signoff run signoff/iron_sieve.toml`` of a clean-clone
-CI run on 2026-12-24, unless its row says otherwise. The integrator core
+CI run on 2026-12-24 (commit 911f7c9, the long decks under ``option bypass=1``), unless its row
+says otherwise. The integrator core
 (chopper, DAC, OTA and the feedback capacitors) is simulated from its extracted layout, and the
 bias network, the comparator and the clock generator from their schematics, with the sequencer in
 Icarus through d_cosim. Rows marked model come from the Python model, whose parameters are taken
@@ -298,12 +299,12 @@ at each corner from block benches of the same netlists in the same run. The corn
      - Source
    * - Fundamental, 0.5 Vref tone at 30 degrees, M = 2 (``tone``)
      - within 5%
-     - 0.30% (tt, ss_hot, ss_cold), -1.10% (ff_cold)
+     - 0.30% (tt, ss_hot), -1.10% (ss_cold, ff_cold)
      - all
      - core extracted
    * - The same, boundary residues removed (``tone``)
      - within 0.9%
-     - -0.021% to 0.049%
+     - -0.009% to 0.040%
      - all
      - core extracted
    * - Fundamental at 225 degrees (``agree_225``)
@@ -363,7 +364,7 @@ at each corner from block benches of the same netlists in the same run. The corn
      - model
    * - Model minus transistors, I11 and I21 of the 30 degree tone (``tone``)
      - within 3 counts
-     - 0 and 0 (corrected for residues, at most 0.13 count)
+     - 0 and 0 (corrected for residues, at most 0.12 count)
      - all
      - model and core extracted
    * - The same at 225 degrees (``agree_225``)
@@ -383,7 +384,7 @@ at each corner from block benches of the same netlists in the same run. The corn
      - schematic
    * - Sequencer bench against the model's signatures (``sequencer``)
      - 0 failures
-     - 0 of 396 checks, every mode
+     - 0 of 2026 checks, every mode, overload flag included
      - none
      - RTL in Icarus
    * - Unknown outputs after reset (``sequencer_reset``)
@@ -398,12 +399,12 @@ at each corner from block benches of the same netlists in the same run. The corn
      - OpenROAD, sky130hd
    * - Setup and hold slack with a 5% derate, slow view (``sequencer_flow``)
      - at least 0 ns
-     - 680.3 ns and 0.324 ns
+     - 679.4 ns and 0.323 ns
      - none
      - OpenROAD, sky130hd
    * - Setup and hold slack with a 5% derate, fast view (``sequencer_flow``)
      - at least 0 ns
-     - 690.0 ns and 0.094 ns
+     - 689.7 ns and 0.093 ns
      - none
      - OpenROAD, sky130hd
 
@@ -427,17 +428,17 @@ Results of the dual configuration, from the same run:
    * - Fundamental, 0.5 Vref at 30 degrees, M = 2, parallel mode (``dual_tone``, at tt the
        first window of ``dual_crosscheck``)
      - within 5%
-     - 0.30% (tt, ss_cold), -1.10% (ss_hot, ff_cold)
+     - 0.30% (tt, ff_cold), -1.10% (ss_hot, ss_cold)
      - all
      - core extracted
    * - The same, each modulator's boundary residues removed
      - within 0.9%
-     - -0.033% to 0.017%
+     - -0.027% to 0.053%
      - all
      - core extracted
    * - Cross-check difference of I11 and of I21 between the modulators (``dual_crosscheck``)
      - within 10 counts
-     - 0 and 0 (corrected for residues, 0.002 count)
+     - 0 and 0 (corrected for residues, at most 0.008 count)
      - tt
      - core extracted
    * - I11 and I21 with zero input, parallel mode (``dual_zero``)
