@@ -68,10 +68,9 @@ def main():
     # overload rows without figures, which fails them, and keeps the figures above.
     try:
         swing = blocks.saturation_figures(folder, header, netlist)
-    except (ValueError, RuntimeError) as error:
-        print(f"overload study not run: {error}", file=sys.stderr)
-    else:
         overload.report({**block_figures, **swing})
+    except (ValueError, RuntimeError) as error:
+        print(f"overload study not finished: {error}", file=sys.stderr)
     blocks.print_cpu_time()
     return 0
 
