@@ -130,8 +130,8 @@ def swing(log):
     return {"swing_high_v": max(ends), "swing_low_v": min(ends)}
 
 
-def parameters(folder, header, netlist, saturation=False):
-    """Figures of the block benches; with saturation, the integrator's swing too."""
+def parameters(folder, header, netlist):
+    """Figures of the block benches."""
     folder = pathlib.Path(folder)
 
     def run(name, template):
@@ -164,8 +164,6 @@ def parameters(folder, header, netlist, saturation=False):
     positive(figures, ["ota_gain", "feedback_phi2", "tau_ns", "slew_v_per_us", "phi2_ns", "noise_phi2_vrms"])
     if figures["feedback_phi2"] >= 1:
         raise ValueError(f"feedback factor {figures['feedback_phi2']} is not below 1")
-    if saturation:
-        figures.update(saturation_figures(folder, header, netlist))
     return figures
 
 

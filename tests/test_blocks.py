@@ -167,10 +167,10 @@ SWING_LOG = ("swing_first_v = -1.66047\nswing_first_move_v = 2.5E-05\n"
              "swing_second_v = 1.70407\nswing_second_move_v = 6.5E-05\n")
 
 
-def test_swing_only_with_saturation(monkeypatch, corner):
+def test_swing_only_from_its_own_bench(monkeypatch, corner):
     ran = fake_runs(monkeypatch, {**LOGS, "swing": SWING_LOG})
-    figures = blocks.parameters(*corner, saturation=True)
-    assert "swing" in ran
+    figures = blocks.saturation_figures(*corner)
+    assert ran == ["swing"]
     assert figures["swing_high_v"] == pytest.approx(1.70407)
     assert figures["swing_low_v"] == pytest.approx(-1.66047)
     ran = fake_runs(monkeypatch, LOGS)
@@ -190,7 +190,7 @@ def test_swing_refuses_a_bad_figure(monkeypatch, corner, old, new):
     assert old in SWING_LOG
     fake_runs(monkeypatch, {**LOGS, "swing": SWING_LOG.replace(old, new)})
     with pytest.raises(ValueError):
-        blocks.parameters(*corner, saturation=True)
+        blocks.saturation_figures(*corner)
 
 
 def test_failed_simulation_raises(tmp_path):
