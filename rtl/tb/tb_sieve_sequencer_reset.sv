@@ -71,17 +71,15 @@ module tb_sieve_sequencer_reset;
     // Words measured on held bits must be flagged before the reset, or the reset would clear
     // nothing that the test can see.
     task automatic check_flagged(input string when, input logic [4:0] first, input logic [4:0] second);
-        address = first;
-        @(negedge clk) #1;
-        if (overload !== 1'b1) begin
-            unset++;
-            $display("flag unset %s, address %0d: overload %b", when, address, overload);
-        end
-        address = second;
-        @(negedge clk) #1;
-        if (overload !== 1'b1) begin
-            unset++;
-            $display("flag unset %s, address %0d: overload %b", when, address, overload);
+        logic [4:0] addresses[2];
+        addresses = '{first, second};
+        foreach (addresses[i]) begin
+            address = addresses[i];
+            @(negedge clk) #1;
+            if (overload !== 1'b1) begin
+                unset++;
+                $display("flag unset %s, address %0d: overload %b", when, address, overload);
+            end
         end
         address = 5'd0;
     endtask
