@@ -198,6 +198,19 @@ The planted fault instead joins the upper device's source to VDDA, which leaves 
 gate-source voltage below the rail. The gain falls to 16 to 18 dB over the corners, the leak
 rises to 0.16 a sample and ``hd3`` reads -98.9% at tt.
 
+Overload study inside the hd3 bench
+-----------------------------------
+
+The overload study was moved into ``hd3`` to share its block benches. Under the planted fault
+``pmos_cascode_gate_on_rail`` the OTA's gain falls to about 17 dB, and the study then stopped
+``hd3`` with an error: first the swing bench, whose output still moved by 3 mV in its last phi2,
+and, once that was caught, the onset sweep at ff_cold, which found no clean onset. ``hd3`` exited
+with an error, the third-harmonic row that the fault must fail read no value, and the fault check
+of the clean-clone CI runs on 911f7c9 and b6d1be0 failed. ``hd3`` now prints its own figures first
+and runs the swing bench and the study in one guarded step. When either fails, the overload rows
+get no figures, which fails them, and the third-harmonic rows keep theirs. ``signoff sim`` of
+``hd3`` at tt on a patched copy then missed third_harmonic at -98.9%.
+
 Run time of the long benches
 ----------------------------
 
