@@ -29,7 +29,7 @@ Every device is a 1.8 V device of SKY130, at a supply of 1.62 V to 1.98 V and -4
 
 ## Results
 
-The figures below come from the whole `signoff run` of `signoff/iron_sieve.toml` and `signoff/sieve_core.toml` inside a clean-clone `.ci/run` on this machine, on 2026-12-24, on commit 911f7c9, with the long decks under `option bypass=1` (see Run times for that run's verdict). The integrator core (`sieve_core`: chopper, DAC, OTA and the feedback capacitors) is simulated from its extracted layout in every row, and the bias network, the comparator and the clock generator from their schematics, with the sequencer in Icarus through d_cosim where it acts. Rows marked model come from the Python model, whose parameters are taken at each corner from block benches of the same netlists in the same run. The datasheet (`doc/datasheet.rst`) holds the same results with the model's parameters and the main curves.
+The figures below come from the whole `signoff run` of `signoff/iron_sieve.toml` and `signoff/sieve_core.toml` inside a clean-clone `.ci/run` on this machine, on 2026-12-24, on commit 49da5a7, with the long decks under `option bypass=1`. An earlier run on 911f7c9 gave the same figures for every row. The integrator core (`sieve_core`: chopper, DAC, OTA and the feedback capacitors) is simulated from its extracted layout in every row, and the bias network, the comparator and the clock generator from their schematics, with the sequencer in Icarus through d_cosim where it acts. Rows marked model come from the Python model, whose parameters are taken at each corner from block benches of the same netlists in the same run. The datasheet (`doc/datasheet.rst`) holds the same results with the model's parameters and the main curves.
 
 ### Single configuration
 
@@ -86,7 +86,7 @@ The figures below come from the whole `signoff run` of `signoff/iron_sieve.toml`
 | Differential phase margin, the same load (`ota_loop_dual`) | at least 60 degrees | 80.6 | 86.6 | 82.3 | 76.9 | core extracted |
 | Common-mode phase margin, the same load (`ota_loop_dual`) | at least 60 degrees | 87.4 | 86.7 | 86.7 | 87.4 | core extracted |
 
-The run of `signoff/iron_sieve.toml` ended in SIGNOFF FAIL. Every row was met apart from the step per bit, which misses its limit at every corner and stands in `signoff/pending` after three attempts, whose records the row carries as out of reach. Of the five planted faults, four were caught (the DAC switches on D alone, the stored signatures left out of reset, the two counters' words swapped in the cross-check's second window, and the overload flag not cleared by an accepted start), and the fifth, the pmos cascode-gate pair with its source on the rail, left `hd3` without figures instead of failing its third-harmonic row, which is repaired on commit b6d1be0 as Run times describes. The overload flag was set at 0.9 Vref on transistors in the run recorded in `doc/overload.rst` (`make overload_09`). `signoff/sieve_core.toml` ended in SIGNOFF PASS: the drawn core is 325 um by 86 um and passes DRC, LVS and extraction. The tone generator of the specification's later work is not built and stands in `signoff/pending`.
+The run of `signoff/iron_sieve.toml` ended in SIGNOFF OPEN with one open item, the step per bit, which misses its limit at every corner and stands in `signoff/pending` after three attempts, whose records the row carries as out of reach. The five planted faults (the DAC switches on D alone, the stored signatures left out of reset, the pmos cascode-gate pair with its source on the rail, the two counters' words swapped in the cross-check's second window, and the overload flags not cleared by an accepted start) were each caught. The overload flag was set at 0.9 Vref on transistors in the run recorded in `doc/overload.rst` (`make overload_09`). `signoff/sieve_core.toml` ended in SIGNOFF PASS: the drawn core is 325 um by 86 um and passes DRC, LVS and extraction. The tone generator of the specification's later work is not built and stands in `signoff/pending`.
 
 The tone at ss_hot reads 0.30% (I21 = -68) in this run, where the previous release's README gave -1.10% (I21 = -64), and its residue-corrected error moved from 0.044% to 0.049%. The decks now read the signatures by readout address after done, and the co-simulation's bridges change at other moments, so the transistor run takes other timepoints. A state within a fraction of a count of the comparator's threshold at a window boundary then falls the other way, which moves a signature by whole counts while the corrected figure stays put. The model agreement reads 0 counts at every corner in both runs.
 
@@ -139,46 +139,46 @@ The project needs ngspice 45 with XSPICE and its Icarus co-simulation (`ivlng`),
 
 ## Run times
 
-Each bench's own CPU time in the clean-clone CI run of commit 911f7c9 on 2026-12-24, read by `make bench_times` style from the run folders: a deck's ngspice `rusage time` (its analyses) and a command bench's printed CPU time of itself and every simulator it waited for. The long decks run with `option bypass=1`. The sequencer's Icarus benches print no CPU time and are left out (about 1.5 CPU-minutes together); the checks that `signoff` makes itself (the core's extraction, LVS and DRC) are not in the table either.
+Each bench's own CPU time in the clean-clone CI run of commit 49da5a7 on 2026-12-24, read from the run folders as `make bench_times` reads them: a deck's ngspice `rusage time` (its analyses) and a command bench's printed CPU time of itself and every simulator it waited for. The long decks run with `option bypass=1`. The sequencer's two Icarus benches print no CPU time and are left out (about 1.5 CPU-minutes together), and so are the checks that `signoff` makes itself (the core's extraction, LVS and DRC) and the planted faults.
 
 | Bench | Runs (CPU seconds) | CPU-minutes |
 |---|---|---|
-| tone (block benches, then 594 clocks) | tt 560, ss_hot 542, ss_cold 606, ff_cold 640 | 39.1 |
-| dual_tone (parallel, two modulators) | ss_hot 647, ss_cold 742, ff_cold 762 | 35.8 |
-| zero (594 clocks) | tt 519, ss_hot 479, ss_cold 554, ff_cold 555 | 35.1 |
-| agree_225 (block benches, then 594 clocks) | tt 626, ff_cold 679 | 21.8 |
-| dual_crosscheck (594 clocks, two modulators) | tt 1293 | 21.6 |
-| sequencer_flow (two threads) | 1073 | 17.9 |
-| dual_gain (20 seeds) | 32 to 50 a seed | 14.2 |
-| dual_zero (parallel, two modulators) | ff_cold 732 | 12.2 |
-| settle_dual | tt 126, ss_hot 128, ss_cold 127, ff_cold 133 | 8.6 |
-| offset_mc (20 seeds) | 22 to 29 a seed | 8.2 |
-| hd3 (block benches, swing bench, model and overload study) | tt 94, ss_hot 93, ss_cold 99, ff_cold 108 | 6.5 |
-| dac_step | tt 76, ss_hot 71, ss_cold 75, ff_cold 79 | 5.0 |
-| ota_loop_dual | tt 51, ss_hot 30, ss_cold 92, ff_cold 95 | 4.5 |
-| clockgen_dual | tt 55, ss_hot 58, ss_cold 52, ff_cold 55 | 3.7 |
-| dual_power | tt 153 | 2.5 |
-| startup | tt 25, ss_hot 23, ss_cold 27, ff_cold 41 | 1.9 |
-| comparator | tt 23, ss_hot 24, ss_cold 23, ff_cold 27 | 1.6 |
-| ota_loop | tt 36, ss_hot 12, ss_cold 19, ff_cold 21 | 1.5 |
-| settle | ss_hot 82 | 1.4 |
-| clockgen | tt 16, ss_hot 19, ss_cold 18, ff_cold 16 | 1.2 |
-| power | tt 53 | 0.9 |
-| all benches in the table | | 245.2 |
+| tone (block benches, then 594 clocks) | tt 541, ss_hot 520, ss_cold 566, ff_cold 575 | 36.7 |
+| zero (594 clocks) | tt 485, ss_hot 459, ss_cold 524, ff_cold 519 | 33.1 |
+| dual_tone (parallel, two modulators) | ss_hot 604, ss_cold 675, ff_cold 699 | 33.0 |
+| dual_crosscheck (594 clocks, two modulators) | tt 1322 | 22.0 |
+| agree_225 (block benches, then 594 clocks) | tt 529, ff_cold 581 | 18.5 |
+| sequencer_flow (two threads) | 921 | 15.4 |
+| dual_zero (parallel, two modulators) | ff_cold 682 | 11.4 |
+| dual_gain (20 seeds) | 27 to 33 a seed | 10.0 |
+| offset_mc (20 seeds) | 21 to 25 a seed | 7.4 |
+| settle_dual | tt 99, ss_hot 95, ss_cold 102, ff_cold 107 | 6.7 |
+| hd3 (block benches, swing bench, model and overload study) | tt 88, ss_hot 87, ss_cold 90, ff_cold 102 | 6.1 |
+| dac_step | tt 69, ss_hot 69, ss_cold 70, ff_cold 73 | 4.7 |
+| ota_loop_dual | tt 44, ss_hot 27, ss_cold 79, ff_cold 86 | 3.9 |
+| clockgen_dual | tt 43, ss_hot 43, ss_cold 39, ff_cold 42 | 2.8 |
+| dual_power | tt 154 | 2.6 |
+| startup | tt 23, ss_hot 20, ss_cold 24, ff_cold 34 | 1.7 |
+| comparator | tt 22, ss_hot 23, ss_cold 20, ff_cold 21 | 1.4 |
+| settle | ss_hot 74 | 1.2 |
+| clockgen | tt 16, ss_hot 18, ss_cold 17, ff_cold 18 | 1.2 |
+| ota_loop | tt 29, ss_hot 9, ss_cold 16, ff_cold 16 | 1.2 |
+| power | tt 47 | 0.8 |
+| all benches in the table | | 221.7 |
 
-That whole `.ci/run` in a clean clone with an empty HOME took 50 min 1 s of wall time and 257.0 CPU-minutes (user 15,281 s and system 136 s) on this session's machine. It ended in exit 1, because the planted fault `pmos_cascode_gate_on_rail` was not caught: under the fault the swing bench that `hd3` now runs for the overload study could not be read, `hd3` exited with an error, and the third-harmonic row it must fail gave no value. `hd3` now keeps its own figures and leaves only the overload rows without figures when the swing bench fails (commit b6d1be0); `signoff sim` of `hd3` at tt then missed third_harmonic at -98.9% with the fault and met every row without it. A second clean-clone CI run on that commit was started but had not finished when this README was written, so its verdict and times are not recorded here. The other figures of this README come from the first run, whose rows were all met apart from the open item and the fault check.
+That whole `.ci/run`, in a clean clone with an empty HOME and timed with `time`, took 49 min 19 s of wall time and 235.5 CPU-minutes (user 233 min 25 s and system 2 min 6 s) on this session's machine, and exited 0: SIGNOFF OPEN for `signoff/iron_sieve.toml` with the open item of `signoff/pending` alone, all five planted faults caught, and SIGNOFF PASS for `signoff/sieve_core.toml`. Two earlier clean-clone runs that day (911f7c9, 50 min 1 s and 257.0 CPU-minutes, and b6d1be0) exited 1, because the planted fault `pmos_cascode_gate_on_rail` stopped `hd3` before it printed its figures (design notes, Overload study inside the hd3 bench). After 49da5a7 the overload flags were folded into the loop that writes their words and two testbench loops were shortened, with the same logic. On that last commit the tests (392 passed), the sequencer bench, the reset test and the flow were run again by `signoff sim`, and the whole CI was not.
 
 ### Budget
 
 | Item | CPU-minutes |
 |---|---|
 | Previous release, clean-clone CI (06bae9d, another machine) | 215 |
-| This run, clean-clone CI (911f7c9, this machine) | 257 |
-| of which the six long decks, with bypass | 165.6 |
-| the same decks as built on this machine, at the measured 0.72 | about 230 |
-| saving of bypass on this machine | about 64 |
-| loopback of the tone generator, one tone deck at one corner (four corners) | about 10 (39) |
-| three more blocks extracted, 7% to 14% of the long decks in all (8% to 15% each) | 12 to 23 (40 to 87) |
-| projection | about 279 to 319 (up to 383) |
+| This run, clean-clone CI (49da5a7, this machine) | 235.5 |
+| of which the six long decks, with bypass | 154.7 |
+| the same decks as built on this machine, at the measured 0.72 | about 215 |
+| saving of bypass on this machine | about 60 |
+| loopback of the tone generator, one tone deck at one corner (four corners) | about 9 (37) |
+| three more blocks extracted, 7% to 14% of the long decks in all (8% to 15% each) | 11 to 22 (40 to 81) |
+| projection | about 256 to 295 (up to 354) |
 
-The same work took longer on this machine than in the previous release, so the CPU-minutes of the two releases do not compare: the tone deck as built took 889 s of CPU time at tt in this session's settings comparison, where the previous release's README gave 614 s of wall time. Measured side by side in one session, bypass took the long decks to 0.72 of their CPU time (0.62 to 0.83 by deck and corner), and it was the only setting that held every residue-corrected figure at every corner (`doc/design_notes.rst`, Run time of the long benches). The aim of two thirds a long deck was reached by 3 of the 14 runs, and the aims of CI were missed: 257 CPU-minutes against 170, and 50 minutes of wall time against about 30, of which the long dual benches, which `signoff run` starts about 20 minutes in, take the last 25. On a machine of two cores at this speed the run would take about 129 minutes, over the 120 that CI is given. The projection passes 200 CPU-minutes in every case. The next lever that the profile points to is the count of timepoints at the clock edges, which `xtrtol` 2 cuts by a quarter (0.74 of the CPU time alone, 0.69 with bypass, over the 14 runs) but which fails at ss_cold until the comparator's regeneration is held to a fine step; it is named in the design notes and was not tried.
+The two releases' figures do not compare directly. The previous release's table gave wall time under an eight-way load on another machine (157.8 minutes summed over the six long decks, against 154.7 CPU-minutes here with bypass), and this session's own runs as built, made six at a time beside each other, took 858 s to 2181 s of CPU time a deck and corner, more than either. The rest of this run also grew: the sequencer's testbench now makes 2,026 checks where it made 396, which lengthens its bench, its test and the planted faults that run it (404 s for the five faults against 132 s), and `hd3` runs the swing bench and the overload study. Measured side by side in one session, bypass took the long decks to 0.72 of their CPU time (0.62 to 0.83 by deck and corner), and it was the only setting that held every residue-corrected figure at every corner (`doc/design_notes.rst`, Run time of the long benches). The aim of two thirds a long deck was reached by 3 of the 14 runs, and the aims of CI were missed: 235.5 CPU-minutes against 170 (and over the ceiling of about 200), and 49 minutes of wall time against about 30, of which the long dual benches, which `signoff run` starts about 20 minutes in, take the last 25. On a machine of two cores at this speed the run would take about 118 minutes, at the edge of the 120 that CI is given. The projection passes 200 CPU-minutes in every case. The next lever that the profile points to is the count of timepoints at the clock edges, which `xtrtol` 2 cuts by a quarter (0.74 of the CPU time alone, 0.69 with bypass, over the 14 runs) but which fails at ss_cold until the comparator's regeneration is held to a fine step; it is named in the design notes and was not tried.
