@@ -280,7 +280,7 @@ Results
 -------
 
 Every figure below comes from the whole ``signoff run signoff/iron_sieve.toml`` of a clean-clone
-CI run on 2026-12-24 (commit 911f7c9, the long decks under ``option bypass=1``), unless its row
+CI run on 2026-12-24 (commit 49da5a7, the long decks under ``option bypass=1``), unless its row
 says otherwise. The integrator core
 (chopper, DAC, OTA and the feedback capacitors) is simulated from its extracted layout, and the
 bias network, the comparator and the clock generator from their schematics, with the sequencer in

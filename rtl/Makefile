@@ -1,5 +1,6 @@
 IVERILOG ?= iverilog
 PYTHON ?= python3
+TIMED := $(PYTHON) ../numerics/timed.py
 OUT := ../build/rtl
 TABLE := $(OUT)/sequencer_table.txt
 
@@ -22,14 +23,14 @@ $(TABLE): ../model/sequencer_table.py ../model/modulator.py ../model/signatures.
 	cd .. && $(PYTHON) model/sequencer_table.py tests/cases/sequencer_cases.toml build/rtl/sequencer_table.txt
 
 bench: $(OUT)/tb_sieve_sequencer.vvp $(TABLE)
-	vvp -n $< +table=$(TABLE)
+	$(TIMED) vvp -n $< +table=$(TABLE)
 
 $(OUT)/tb_sieve_sequencer.vvp: sieve_sequencer.sv tb/tb_sieve_sequencer.sv
 	mkdir -p $(OUT)
 	$(IVERILOG) -g2012 -o $@ sieve_sequencer.sv tb/tb_sieve_sequencer.sv
 
 reset: $(OUT)/tb_sieve_sequencer_reset.vvp
-	vvp -n $<
+	$(TIMED) vvp -n $<
 
 $(OUT)/tb_sieve_sequencer_reset.vvp: sieve_sequencer.sv tb/tb_sieve_sequencer_reset.sv
 	mkdir -p $(OUT)

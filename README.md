@@ -139,7 +139,7 @@ The project needs ngspice 45 with XSPICE and its Icarus co-simulation (`ivlng`),
 
 ## Run times
 
-Each bench's own CPU time in the clean-clone CI run of commit 49da5a7 on 2026-12-24, read from the run folders as `make bench_times` reads them: a deck's ngspice `rusage time` (its analyses) and a command bench's printed CPU time of itself and every simulator it waited for. The long decks run with `option bypass=1`. The sequencer's two Icarus benches print no CPU time and are left out (about 1.5 CPU-minutes together), and so are the checks that `signoff` makes itself (the core's extraction, LVS and DRC) and the planted faults.
+Each bench's own CPU time in the clean-clone CI run of commit 49da5a7 on 2026-12-24, read from the run folders as `make bench_times` reads them: a deck's ngspice `rusage time` (its analyses) and a command bench's printed CPU time of itself and every simulator it waited for. The long decks run with `option bypass=1`. The sequencer's two Icarus benches printed no CPU time in that run and are left out (about 1.5 CPU-minutes together); they print it through `numerics/timed.py` from the next commit on, so `make bench_times` reads a whole run, and so are the checks that `signoff` makes itself (the core's extraction, LVS and DRC) and the planted faults.
 
 | Bench | Runs (CPU seconds) | CPU-minutes |
 |---|---|---|
