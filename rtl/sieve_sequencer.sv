@@ -312,30 +312,35 @@ module sieve_sequencer (
     assign address_i = {tag_wait.second && tag_wait.dual, tag_wait.harmonic, tag_wait.second};
     assign address_q = {tag_wait.second, tag_wait.harmonic, !tag_wait.second};
 
-    // addresses 0 to 9 in words 0 to 9, addresses 16 to 25 in words 10 to 19, each word with
-    // its overload flag
+    // addresses 0 to 9 in words 0 to 9, addresses 16 to 25 in words 10 to 19
     logic [2*WORDS-1:0][17:0] stored, stored_next;
-    logic [2*WORDS-1:0]       flags, flags_next;
-    logic                     flag_i, flag_q;
+    always_comb begin
+        stored_next = stored;
+        for (int word = 0; word < 2 * WORDS; word++) begin
+            if (store_i && (address_i == 5'(word < WORDS ? word : word + 16 - WORDS)))
+                stored_next[word] = total_i;
+            if (store_q && (address_q == 5'(word < WORDS ? word : word + 16 - WORDS)))
+                stored_next[word] = total_q;
+        end
+        if (accept)
+            stored_next = {2 * WORDS{UNWRITTEN}};
+    end
+
+    // each word's overload flag, written and cleared with the word
+    logic               flag_i, flag_q;
+    logic [2*WORDS-1:0] flags, flags_next;
     assign flag_i = flag_next[0];
     assign flag_q = flag_next[1];
     always_comb begin
-        stored_next = stored;
-        flags_next  = flags;
+        flags_next = flags;
         for (int word = 0; word < 2 * WORDS; word++) begin
-            if (store_i && (address_i == 5'(word < WORDS ? word : word + 16 - WORDS))) begin
-                stored_next[word] = total_i;
-                flags_next[word]  = flag_i;
-            end
-            if (store_q && (address_q == 5'(word < WORDS ? word : word + 16 - WORDS))) begin
-                stored_next[word] = total_q;
-                flags_next[word]  = flag_q;
-            end
+            if (store_i && (address_i == 5'(word < WORDS ? word : word + 16 - WORDS)))
+                flags_next[word] = flag_i;
+            if (store_q && (address_q == 5'(word < WORDS ? word : word + 16 - WORDS)))
+                flags_next[word] = flag_q;
         end
-        if (accept) begin
-            stored_next = {2 * WORDS{UNWRITTEN}};
-            flags_next  = '0;
-        end
+        if (accept)
+            flags_next = '0;
     end
 
     logic       address_used;
