@@ -211,6 +211,21 @@ and runs the swing bench and the study in one guarded step. When either fails, t
 get no figures, which fails them, and the third-harmonic rows keep theirs. ``signoff sim`` of
 ``hd3`` at tt on a patched copy then missed third_harmonic at -98.9%.
 
+Detailed routing of the sequencer with the flags in the word loop
+-----------------------------------------------------------------
+
+The overload flags were once written in the same ``always_comb`` loop as the stored words, the
+same logic as the separate loop of the flags. The clean-clone CI run on d65254a failed its spec
+check, and ``signoff sim`` of ``sequencer_flow`` alone on that sequencer ran out of its 20 minutes
+with the detailed router at 4 violations. A run of ``python3 flow/run.py`` outside signoff showed
+the course. The stock detailed router, whose pass had ended at 0 violations in about 6 minutes on the
+separate loop (CI run on 49da5a7), was left with 4 and then 2 violations on the new netlist and was
+still in its 27th iteration at about 16 minutes, about 2 minutes a stubborn-tiles iteration; the
+bench is allowed 20 minutes. The run was stopped there. The flags went back to their own loop, the
+planted fault ``flag_not_cleared_by_start`` with them. The routing margin of the floorplan (40%
+utilisation, placement density 0.6) was not changed, so a later change of the sequencer may
+meet the same limit.
+
 Run time of the long benches
 ----------------------------
 
@@ -407,7 +422,10 @@ With device evaluation cut by bypass, the time goes to the count of timepoints, 
 resolve the clock generator's edges and the comparator's regeneration. The lever that the
 profile points to next is that count, which ``xtrtol`` 2 cuts from 344 to 259 accepted points a
 clock. Beside the run as built it took 0.63 to 0.88 of the CPU time alone (0.74 over the 14
-runs) and 0.63 to 0.77 with bypass (0.69 over the 14 runs). It can be taken only once the
+runs) and 0.63 to 0.77 with bypass (0.69 over the 14 runs). Beside bypass alone (0.72 over the
+same runs) the pair saves only about 4% more (0.69 / 0.72 = 0.96), about 6 of the long decks'
+155 CPU-minutes in the CI run on 49da5a7, so this lever alone does not bring the projection under
+200 CPU-minutes; no transient setting measured here does. It can be taken only once the
 comparator's decision is kept resolved at ss_cold, for example by a breakpoint at each strobe,
 which holds the step short through the regeneration alone. This was not tried. The tmax of the
 quiet half clocks is a lesser lever: 50 ns for 20 ns took the 52 us copy from 0.67 to 0.65.

@@ -29,7 +29,7 @@ Every device is a 1.8 V device of SKY130, at a supply of 1.62 V to 1.98 V and -4
 
 ## Results
 
-The figures below come from the whole `signoff run` of `signoff/iron_sieve.toml` and `signoff/sieve_core.toml` inside a clean-clone `.ci/run` on this machine, on 2026-12-24, on commit 49da5a7, with the long decks under `option bypass=1`. An earlier run on 911f7c9 gave the same figures for every row. The integrator core (`sieve_core`: chopper, DAC, OTA and the feedback capacitors) is simulated from its extracted layout in every row, and the bias network, the comparator and the clock generator from their schematics, with the sequencer in Icarus through d_cosim where it acts. Rows marked model come from the Python model, whose parameters are taken at each corner from block benches of the same netlists in the same run. The datasheet (`doc/datasheet.rst`) holds the same results with the model's parameters and the main curves.
+The figures below come from the whole `signoff run` of `signoff/iron_sieve.toml` and `signoff/sieve_core.toml` inside a clean-clone `.ci/run` on this machine, on 2026-12-24, on commit 49da5a7, with the long decks under `option bypass=1`. An earlier run on 911f7c9 gave the same figures for every row. The integrator core (`sieve_core`: chopper, DAC, OTA and the feedback capacitors) is simulated from its extracted layout in every row, and the bias network, the comparator and the clock generator from their schematics, with the sequencer in Icarus through d_cosim where it acts. Rows marked model come from the Python model, whose parameters are taken at each corner from block benches of the same netlists in the same run. The datasheet (iron-sieve sine-wave analyzer, in `doc/`) holds the same results with the model's parameters and the main curves.
 
 ### Single configuration
 
@@ -181,4 +181,4 @@ That whole `.ci/run`, in a clean clone with an empty HOME and timed with `time`,
 | three more blocks extracted, 7% to 14% of the long decks in all (8% to 15% each) | 11 to 22 (40 to 81) |
 | projection | about 256 to 295 (up to 354) |
 
-The two releases' figures do not compare directly. The previous release's table gave wall time under an eight-way load on another machine (157.8 minutes summed over the six long decks, against 154.7 CPU-minutes here with bypass), and this session's own runs as built, made six at a time beside each other, took 858 s to 2181 s of CPU time a deck and corner, more than either. The rest of this run also grew: the sequencer's testbench now makes 2,026 checks where it made 396, which lengthens its bench, its test and the planted faults that run it (404 s for the five faults against 132 s), and `hd3` runs the swing bench and the overload study. Measured side by side in one session, bypass took the long decks to 0.72 of their CPU time (0.62 to 0.83 by deck and corner), and it was the only setting that held every residue-corrected figure at every corner (`doc/design_notes.rst`, Run time of the long benches). The aim of two thirds a long deck was reached by 3 of the 14 runs, and the aims of CI were missed: 235.5 CPU-minutes against 170 (and over the ceiling of about 200), and 49 minutes of wall time against about 30, of which the long dual benches, which `signoff run` starts about 20 minutes in, take the last 25. On a machine of two cores at this speed the run would take about 118 minutes, at the edge of the 120 that CI is given. The projection passes 200 CPU-minutes in every case. The next lever that the profile points to is the count of timepoints at the clock edges, which `xtrtol` 2 cuts by a quarter (0.74 of the CPU time alone, 0.69 with bypass, over the 14 runs) but which fails at ss_cold until the comparator's regeneration is held to a fine step; it is named in the design notes and was not tried.
+The two releases' figures do not compare directly. The previous release's table gave wall time under an eight-way load on another machine (157.8 minutes summed over the six long decks, against 154.7 CPU-minutes here with bypass), and this session's own runs as built, made six at a time beside each other, took 858 s to 2181 s of CPU time a deck and corner, more than either. The rest of this run also grew: the sequencer's testbench now makes 2,026 checks where it made 396, which lengthens its bench, its test and the planted faults that run it (404 s for the five faults against 132 s), and `hd3` runs the swing bench and the overload study. Measured side by side in one session, bypass took the long decks to 0.72 of their CPU time (0.62 to 0.83 by deck and corner), and it was the only setting that held every residue-corrected figure at every corner (Design notes, Run time of the long benches). The aim of two thirds a long deck was reached by 3 of the 14 runs, and the aims of CI were missed: 235.5 CPU-minutes against 170 (and over the ceiling of about 200), and 49 minutes of wall time against about 30, of which the long dual benches, which `signoff run` starts about 20 minutes in, take the last 25. On a machine of two cores at this speed the run would take about 118 minutes, at the edge of the 120 that CI is given. The projection passes 200 CPU-minutes in every case. The next lever that the profile points to is the count of timepoints at the clock edges, which `xtrtol` 2 cuts by a quarter (0.74 of the CPU time alone, 0.69 with bypass, over the 14 runs) but which fails at ss_cold until the comparator's regeneration is held to a fine step; it is named in the design notes and was not tried.
