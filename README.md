@@ -29,7 +29,7 @@ Every device is a 1.8 V device of SKY130, at a supply of 1.62 V to 1.98 V and -4
 
 ## Results
 
-The figures below come from the whole `signoff run` of `signoff/iron_sieve.toml` and `signoff/sieve_core.toml` inside a clean-clone `.ci/run` on this machine, on 2026-12-24, on commit 49da5a7, with the long decks under `option bypass=1`. Earlier runs on 911f7c9 and later on 0e62fd1 gave the same figures for every judged row. The integrator core (`sieve_core`: chopper, DAC, OTA and the feedback capacitors) is simulated from its extracted layout in every row, and the bias network, the comparator and the clock generator from their schematics, with the sequencer in Icarus through d_cosim where it acts. Rows marked model come from the Python model, whose parameters are taken at each corner from block benches of the same netlists in the same run. The datasheet (iron-sieve sine-wave analyzer, in `doc/`) holds the same results with the model's parameters and the main curves.
+The figures below come from the whole `signoff run` of `signoff/iron_sieve.toml` and `signoff/sieve_core.toml` inside a clean-clone `.ci/run` on this machine, on 2026-12-24, on commit 49da5a7, with the long decks under `option bypass=1`. An earlier run on 911f7c9 and later runs on 0e62fd1 and 13850f7 gave the same figures for every judged row. The integrator core (`sieve_core`: chopper, DAC, OTA and the feedback capacitors) is simulated from its extracted layout in every row, and the bias network, the comparator and the clock generator from their schematics, with the sequencer in Icarus through d_cosim where it acts. Rows marked model come from the Python model, whose parameters are taken at each corner from block benches of the same netlists in the same run. The datasheet (iron-sieve sine-wave analyzer, in `doc/`) holds the same results with the model's parameters and the main curves.
 
 ### Single configuration
 
@@ -168,7 +168,7 @@ Each bench's own CPU time in the clean-clone CI run of commit 49da5a7 on 2026-12
 
 That whole `.ci/run`, in a clean clone with an empty HOME and timed with `time`, took 49 min 19 s of wall time and 235.5 CPU-minutes (user 233 min 25 s and system 2 min 6 s) on this session's machine, and exited 0: SIGNOFF OPEN for `signoff/iron_sieve.toml` with the open item of `signoff/pending` alone, all five planted faults caught, and SIGNOFF PASS for `signoff/sieve_core.toml`. Two earlier clean-clone runs that day (911f7c9, 50 min 1 s and 257.0 CPU-minutes, and b6d1be0) exited 1, because the planted fault `pmos_cascode_gate_on_rail` stopped `hd3` before it printed its figures (design notes, Overload study inside the hd3 bench). After 49da5a7 the overload flags were folded into the loop that writes their words, with the same logic; on that netlist the flow's detailed router did not finish inside the bench's 20 minutes, and the clean-clone run on d65254a exited 1 (Design notes, Detailed routing of the sequencer with the flags in the word loop). The flags went back to their own loop, so the sequencer is again that of 49da5a7, and the flow bench's time-out became 30 minutes.
 
-The last clean-clone `.ci/run` of the same kind, on commit 0e62fd1 later on 2026-12-24 on the same machine, took 59 min 13 s of wall time and 287.3 CPU-minutes (user 284 min 33 s and system 2 min 47 s). Its log holds no SIGNOFF FAIL or make error line, so `.ci/run` exits 0 by its own last lines (its exit status was not captured separately): SIGNOFF OPEN for `signoff/iron_sieve.toml` with the two open items of `signoff/pending`, 5 of 5 planted faults caught, SIGNOFF PASS for `signoff/sieve_core.toml`, 395 tests passed. Every judged row read the value in the tables above. The host ran the same work slower that hour: the long decks took 191.4 CPU-minutes against 154.7 (1.24 times), the flow 1112 s against 921 s (1.21) and the whole run 1.22 times the CPU time of 49da5a7, with the same decks and settings, so the table and the budget stay those of 49da5a7, and the two runs compare only as this ratio.
+Two later clean-clone `.ci/run`s of the same kind that day on the same machine, with the same decks and settings, ran slower: on 0e62fd1, 59 min 13 s of wall time and 287.3 CPU-minutes (user 284 min 33 s and system 2 min 47 s), and on 13850f7, whose product files are those of 0e62fd1, 70 min 3 s and 357.0 CPU-minutes (user 353 min 22 s and system 3 min 39 s). The run on 13850f7 exited 0 (status captured), and the log of the run on 0e62fd1 holds no SIGNOFF FAIL or make error line, so it exits 0 by the script's last lines. Each ended in SIGNOFF OPEN for `signoff/iron_sieve.toml` with the two open items of `signoff/pending` (62 of 63 spec items passed), 5 of 5 planted faults caught, SIGNOFF PASS for `signoff/sieve_core.toml` and 395 tests passed, and every judged row read the value in the tables above. Against the run on 49da5a7 the long decks took 191.4 and then 237.4 CPU-minutes for 154.7 (1.24 and 1.53 times), the flow 1112 s and 1322 s for 921 s, and the whole run 1.22 and 1.52 times, so the host, not the work, changed; the table and the budget stay those of 49da5a7, and the runs compare only as these ratios.
 
 ### Budget
 
@@ -183,4 +183,4 @@ The last clean-clone `.ci/run` of the same kind, on commit 0e62fd1 later on 2026
 | three more blocks extracted, 7% to 14% of the long decks in all (8% to 15% each) | 11 to 22 (40 to 81) |
 | projection | about 256 to 295 (up to 354) |
 
-The two releases' figures do not compare directly. The previous release's table gave wall time under an eight-way load on another machine (157.8 minutes summed over the six long decks, against 154.7 CPU-minutes here with bypass), and this session's own runs as built, made six at a time beside each other, took 858 s to 2181 s of CPU time a deck and corner, more than either. The rest of this run also grew: the sequencer's testbench now makes 2,026 checks where it made 396, which lengthens its bench, its test and the planted faults that run it (404 s for the five faults against 132 s), and `hd3` runs the swing bench and the overload study. Measured side by side in one session, bypass took the long decks to 0.72 of their CPU time (0.62 to 0.83 by deck and corner), and it was the only setting that held every residue-corrected figure at every corner (Design notes, Run time of the long benches). The aim of two thirds a long deck was reached by 3 of the 14 runs, and the aims of CI were missed: 235.5 CPU-minutes against 170 (and over the ceiling of about 200), and 49 minutes of wall time against about 30, of which the long dual benches, which `signoff run` starts about 20 minutes in, take the last 25. On a machine of two cores at this speed the run would take about 118 minutes, at the edge of the 120 that CI is given, and at the speed of the later run on 0e62fd1 (287.3 CPU-minutes) at least 144 minutes, past it. The projection passes 200 CPU-minutes in every case. The next lever that the profile points to is the count of timepoints at the clock edges, which `xtrtol` 2 cuts by a quarter (0.74 of the CPU time alone, 0.69 with bypass, over the 14 runs) but which fails at ss_cold until the comparator's regeneration is held to a fine step; it is named in the design notes and was not tried.
+The two releases' figures do not compare directly. The previous release's table gave wall time under an eight-way load on another machine (157.8 minutes summed over the six long decks, against 154.7 CPU-minutes here with bypass), and this session's own runs as built, made six at a time beside each other, took 858 s to 2181 s of CPU time a deck and corner, more than either. The rest of this run also grew: the sequencer's testbench now makes 2,026 checks where it made 396, which lengthens its bench, its test and the planted faults that run it (404 s for the five faults against 132 s), and `hd3` runs the swing bench and the overload study. Measured side by side in one session, bypass took the long decks to 0.72 of their CPU time (0.62 to 0.83 by deck and corner), and it was the only setting that held every residue-corrected figure at every corner (Design notes, Run time of the long benches). The aim of two thirds a long deck was reached by 3 of the 14 runs, and the aims of CI were missed: 235.5 CPU-minutes against 170 (and over the ceiling of about 200), and 49 minutes of wall time against about 30, of which the long dual benches, which `signoff run` starts about 20 minutes in, take the last 25. On a machine of two cores at this speed the run would take about 118 minutes, at the edge of the 120 that CI is given, and at the speed of the later runs (287.3 and 357.0 CPU-minutes) at least 144 and 179 minutes, past it. The projection passes 200 CPU-minutes in every case. The next lever that the profile points to is the count of timepoints at the clock edges, which `xtrtol` 2 cuts by a quarter (0.74 of the CPU time alone, 0.69 with bypass, over the 14 runs) but which fails at ss_cold until the comparator's regeneration is held to a fine step; it is named in the design notes and was not tried.
