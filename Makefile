@@ -21,12 +21,18 @@ plots: doc/plots/sieve_core_layout.png
 	signoff sim signoff/iron_sieve.toml hd3 --corner tt --out build/plots/hd3
 	signoff sim signoff/iron_sieve.toml ota_loop --corner tt --out build/plots/ota_loop
 	$(PYTHON) model/plots.py build/plots/hd3/spec/hd3/tt/command.log build/plots/ota_loop/spec/ota_loop/tt doc/plots
+	signoff sim signoff/iron_sieve.toml tone_generator --corner tt --out build/plots/tone_generator
+	$(PYTHON) model/tone_plot.py build/plots/tone_generator/spec/tone_generator/tt 1.8 doc/plots/tone_generator.png
 
 doc/plots/sieve_core_layout.png: $(LAYOUT) layout/plot.py
 	$(PYTHON) layout/plot.py $< $@
 
 crossings: all
 	$(PYTHON) crossings/run.py
+
+# the tone string's unit count and netlist, cells/sieve_tone_string.spice
+tone_string:
+	$(PYTHON) sizing/tone_string.py
 
 zero_mismatch: all
 	$(PYTHON) model/zero_mismatch.py
@@ -64,4 +70,4 @@ check: test
 clean:
 	rm -rf build
 
-.PHONY: all tables rtl layout plots crossings zero_mismatch flow tone overload_09 numerics bench_times test check clean
+.PHONY: all tables rtl layout plots crossings tone_string zero_mismatch flow tone overload_09 numerics bench_times test check clean

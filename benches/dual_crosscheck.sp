@@ -2,7 +2,7 @@ dual cross-check: 0.5 Vref fundamental at 30 degrees, M = 2, parallel then the r
 .param tone_amp=0.4 tone_phase=30
 .include $ROOT/benches/include/analyzer_dual_bench.spice
 .model sequencer d_cosim simulation="ivlng"
-+ sim_args=["$ROOT/build/rtl/sieve_cosim.vvp" "+mode=2" "+harmonic=1" "+periods=2"]
++ sim_args=["$ROOT/build/rtl/sieve_cosim.vvp" "+mode=2" "+harmonic=1" "+periods=2" "+loopback=0"]
 
 .control
 .include $ROOT/benches/include/transient_options.spice

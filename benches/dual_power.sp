@@ -2,7 +2,7 @@ dual power: analog supply of the dual analyzer with the 0.5 Vref tone, parallel 
 .param tone_amp=0.4 tone_phase=30
 .include $ROOT/benches/include/analyzer_dual_bench.spice
 .model sequencer d_cosim simulation="ivlng"
-+ sim_args=["$ROOT/build/rtl/sieve_cosim.vvp" "+mode=1" "+harmonic=1" "+periods=2"]
++ sim_args=["$ROOT/build/rtl/sieve_cosim.vvp" "+mode=1" "+harmonic=1" "+periods=2" "+loopback=0"]
 
 .control
 set num_threads=1

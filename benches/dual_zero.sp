@@ -2,7 +2,7 @@ dual zero: inputs at VCM through their source resistors, M = 2, parallel mode
 .param tone_amp=0 tone_phase=0
 .include $ROOT/benches/include/analyzer_dual_bench.spice
 .model sequencer d_cosim simulation="ivlng"
-+ sim_args=["$ROOT/build/rtl/sieve_cosim.vvp" "+mode=1" "+harmonic=1" "+periods=2"]
++ sim_args=["$ROOT/build/rtl/sieve_cosim.vvp" "+mode=1" "+harmonic=1" "+periods=2" "+loopback=0"]
 
 .control
 .include $ROOT/benches/include/transient_options.spice

@@ -26,7 +26,7 @@ bclk clk_source 0 v=v(clk_unit)*v(vdda)
 rclk clk_source clk 100
 rchop chop 0 1k
 
-xdut vdda 0 inp inn vrefp vrefn vcm ibias clk chop d db sieve_analyzer
+xdut vdda 0 inp inn vrefp vrefn vcm ibias clk chop d db phi2 vbn sieve_analyzer
 
 .control
 set num_threads=1

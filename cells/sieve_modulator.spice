@@ -1,7 +1,7 @@
 * The analyzer tops hold this cell once (single) or twice (dual). The pin pairs GP/SP, GN/SN and
 * CMG/CMS of the core are joined here, so the loop-gain bench can open them on the core alone.
 
-.subckt sieve_modulator VDDA VSSA INP INN VREFP VREFN VCM VBN VCN VBP VCP VBCM CLK CHOP D DB
+.subckt sieve_modulator VDDA VSSA INP INN VREFP VREFN VCM VBN VCN VBP VCP VBCM CLK CHOP D DB P2
 
 xcore VDDA VSSA INP INN VCM VREFP VREFN VBN VCN VBP VCP VBCM
 + P1 P1B P1D P1DB P2 P2B P2D P2DB CP CPB DP2 DP2B DBP2 DBP2B OUTP OUTN SP SN SP SN CMS CMS sieve_core

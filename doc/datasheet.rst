@@ -276,6 +276,149 @@ information.
 Between 0.6 Vref and about 0.8 Vref a window may read with or without its flag, so the range
 of the datasheet stays 0.6 Vref.
 
+Tone generator
+--------------
+
+``sieve_tone`` makes the 8 kHz test tone from the analyzer's own clock, so its period is exactly
+N = 144 samples. It feeds the signal chain, and in loopback the analyzer itself, which then
+measures its own tone. A string of 394 identical res_high_po units (1.41 um by 6 um, about
+1.66 kOhm each, 655 kOhm in all) runs from VREFN to VREFP through an enable switch. Each of the
+73 levels VCM + (A/2) sin(2.5 n degrees), n = -36 to 36, A = 0.5 Vref, is taken at the nearest
+unit boundary, so every level is a ratio of unit counts and the head resistance and temperature
+coefficients of the units cancel in it. Levels 33, 34 and 35 round to the same boundary. The
+unit count is chosen by ``sizing/tone_string.py``, which writes the string's netlist: rounding
+alone leaves the amplitude 0.028% low and harmonics 2 to 7 at most -75.5 dBc.
+
+Two binary trees of switches (PMOS above the string's middle, NMOS below it) take the upper and
+lower tap of the level, and a sign crossing puts them on TONEP and TONEN, so the output is
+differential around the string's middle. A unity-gain two-stage buffer (NMOS input pair,
+Miller-compensated) drives each pin. The 7-bit code passes latches that are transparent in phi2
+only, like CHOP, so the level never moves while the analyzer takes its sample at the end of
+phi1. The sequencer sets the code from its free-running sample count, so every window sees whole
+periods of the tone from phase 0 at its first sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - TONEP, TONEN
+     - out
+     - VCM +/- (A/2) sin, A = 0.5 Vref, into 100 kOhm to VCM and 10 pF a side
+   * - ENT
+     - in (sequencer)
+     - generator on; off, it draws below 1 uA
+   * - C6..C0
+     - in (sequencer)
+     - sign and level 0 to 36, changes on the falling edge of CLK
+   * - PHI2
+     - in (analyzer)
+     - phase 2 of the analyzer's clock generator, which opens the code latches
+   * - VBN
+     - in (analyzer)
+     - the analyzer's NMOS bias line, from which the buffers are biased
+   * - VREFP, VREFN
+     - in
+     - the analyzer's references, the ends of the string
+
+The analyzer samples each step once, at its settled value, and so sees the sine's samples
+exactly. The staircase itself carries images at 143 and 145 times the tone (about -43 dBc),
+which are left to the signal chain's anti-alias filter.
+
+The figures below are from ``signoff sim`` of the bench ``tone_generator`` (the generator alone
+over one period, loaded by 100 kOhm and 10 pF a side and by the schematic of the analyzer's
+sampling network switching on the same clock, with the sequencer in Icarus) at tt and ss_hot in
+this session, and from plain ngspice runs of the same deck at ss_cold and ff_cold. All are
+schematic. The amplitude and harmonics come from the 144 samples at the falling edges of phi1.
+The settling margin is the time from the last excursion beyond 0.1% of A (0.4 mV) of the value
+at the end of phi1, after the step and the sampling kick, to the end of phi1, over the worst
+clock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Amplitude against 0.5 Vref
+     - within 0.5%
+     - -0.024%
+     - 0.072%
+     - -0.01%
+     - -0.05%
+   * - Worst of harmonics 2 to 7
+     - at most -60 dBc
+     - -75.2 dBc (H5)
+     - -74.9 dBc (H5)
+     - -74.4 dBc (H5)
+     - -75.4 dBc (H5)
+   * - Settling margin before phi1 ends
+     - at least 0
+     - 125.5 ns
+     - 93.4 ns
+     - 163 ns
+     - 170 ns
+   * - Kick settled after phi1 starts
+     -
+     - 301.5 ns
+     - 329.5 ns
+     - 260 ns
+     - 260 ns
+   * - Supply current, on
+     - at most 30 uA at tt
+     - 26.7 uA
+     - 25.6 uA
+     - 25.7 uA
+     - 28.1 uA
+   * - String current from VREFP, on
+     -
+     - 1.22 uA
+     - 1.03 uA
+     - 1.11 uA
+     - 1.46 uA
+   * - Supply and reference current, ENT low
+     - below 1 uA
+     - 0.012 uA
+     - 0.025 uA
+     - 0.010 uA
+     - 0.013 uA
+   * - Loopback, model at M = 512, worst of H2 to H4 read
+     - at most -50 dBc
+     - -67.7 dBc (H3)
+     - -70.9 dBc (H3)
+     - not run here
+     - not run here
+
+Over 20 mismatch samples of the string at tt (bench ``tone_taps``, operating points of the 73
+taps, ``signoff sim`` in this session), the worst of harmonics 2 to 7 reads -77.8 dBc to
+-65.4 dBc against -60 dBc, with a tap sigma of about 0.22 mV. Units of 0.35 um by 1 um would
+read about -54 dBc on the worst of 20 (``sizing/tone_string.py``, its own mismatch draw of the
+kit's figures), which is why the wider, longer unit is used. The goal of -70 dBc is met at every
+corner on the schematic and missed by the worst seeds.
+
+Each buffer's loop in unity gain (bench ``tone_buffer_loop``, double injection between OUT and
+FB, ``signoff sim`` at every corner) has a phase margin of 84.9 to 93.6 degrees against 60, the
+worse of the load with and without the sampling capacitors, a crossover of 2.1 to 4.5 MHz and a
+loaded DC gain of 62.6 to 69.8 dB (67.4 dB at tt), about 13 uA a buffer at tt.
+
+In loopback (bench ``loopback``, ``signoff sim`` at tt in this session) the single configuration
+measures its own tone at M = 2 on transistors, the core extracted and the generator, the bias
+network, the comparator and the clock generator schematic, with the sequencer's loopback setting
+on. It read I11 = 140 and I21 = 4, an amplitude of 0.5093 Vref, 1.88% above the 0.4999 Vref that
+the string's taps are designed for (limit 5%), 0.006% with the boundary residues removed, and a
+phase of -0.39 degrees against the 0 of the code. The deck took 1539 s of analysis.
+
+.. image:: plots/tone_generator.png
+
+The differential output over one period at tt with its 144 samples (upper), and the spectrum of
+the samples (lower, the dashed line at -60 dBc), from the ``tone_generator`` run at tt of this
+session (``model/tone_plot.py``). The lines above the seventh harmonic are the rounding of the
+levels; the analyzer's k = 1 square wave takes them at 1/k of their level.
+
 Results
 -------
 
@@ -384,7 +527,7 @@ at each corner from block benches of the same netlists in the same run. The corn
      - schematic
    * - Sequencer bench against the model's signatures (``sequencer``)
      - 0 failures
-     - 0 of 2026 checks, every mode, overload flag included
+     - 0 of 2284 checks, every mode, overload flag and tone code included
      - none
      - RTL in Icarus
    * - Unknown outputs after reset (``sequencer_reset``)
@@ -399,12 +542,12 @@ at each corner from block benches of the same netlists in the same run. The corn
      - OpenROAD, sky130hd
    * - Setup and hold slack with a 5% derate, slow view (``sequencer_flow``)
      - at least 0 ns
-     - 679.4 ns and 0.323 ns
+     - 519.6 ns and 0.375 ns (the setup path is loopback to tone_enable, which passes no register)
      - none
      - OpenROAD, sky130hd
    * - Setup and hold slack with a 5% derate, fast view (``sequencer_flow``)
      - at least 0 ns
-     - 689.7 ns and 0.093 ns
+     - 520.4 ns and 0.113 ns
      - none
      - OpenROAD, sky130hd
 

@@ -429,3 +429,27 @@ same runs) the pair saves only about 4% more (0.69 / 0.72 = 0.96), about 6 of th
 comparator's decision is kept resolved at ss_cold, for example by a breakpoint at each strobe,
 which holds the step short through the regeneration alone. This was not tried. The tmax of the
 quiet half clocks is a lesser lever: 50 ns for 20 ns took the 52 us copy from 0.67 to 0.65.
+
+Tone generator
+--------------
+
+Three faults were met while the generator was built, all on the schematic.
+
+* A string of 0.35 um by 1 um units met the rounding targets, but the kit's mismatch of so short
+  and narrow a unit (head and body drawn apart for each unit) put the worst of 20 seeds near
+  -54 dBc, against the -60 dBc of the seeds row. ``sizing/tone_string.py`` draws the kit's
+  figures for 200 sets of 20 seeds, and units of 1.41 um by 6 um read -66.9 dBc on the median
+  set's worst seed. The bench ``tone_taps`` then read -65.4 dBc on its worst of 20 at tt.
+* The output buffer with a 7 um output sink did not recover from the sampling kick (about
+  6 mV) inside 300 ns at 0.65 V, where the 100 kOhm load takes 2 uA from the output device.
+  The sink is 8 um, which brings the kick inside phi1 at every corner (329.5 ns after phi1
+  starts at ss_hot, from the ``tone_generator`` run) and costs 13.3 uA a buffer at tt against
+  the 12 uA first planned. The generator stays at 26.7 uA against its 30 uA.
+* The bench ``tone_generator`` loads the generator with the sampling network's schematic. With
+  the core extracted, the netlist that the sign-off supplies holds no ``sieve_chopper``
+  subcircuit, and the first run stopped on an unknown subcircuit. The bench's command adds the
+  chopper's schematic when the netlist lacks it.
+
+The generator's deck runs without bypass and with a 5 ns step limit, so the 0.4 mV band of the
+settling row is resolved. One corner takes about 640 CPU seconds with the block benches of the
+model's loopback reading (``signoff sim`` at tt and ss_hot in this session).

@@ -286,7 +286,11 @@ tone generator against the kit's model files, the netlists and the sequencer.
      - high
      - A string of identical unit devices, each level at the nearest unit boundary, the unit
        count chosen by a script for the rounding.
-     - Open. The tone generator is not built yet and stands in ``signoff/pending``.
+     - Rows tone_amplitude and tone_harmonics at every corner, -40 C and 125 C among them
+       (bench ``tone_generator``), and tone_harmonics_seeds over 20 mismatch samples at tt
+       (bench ``tone_taps``, operating points of the 73 taps). The string is 394 identical
+       units, and ``sizing/tone_string.py`` chose the count (rounding alone -0.028% and
+       -75.5 dBc). The planted fault tone_taps_crossed must fail tone_harmonics_seeds.
    * - S2
      - A 7 um MIM unit mismatches by about 0.40%, so the I and Q gains differ by 0.37% (one
        sigma) and the worst of 20 seeds by about 0.8%, against the 0.2% first planned.

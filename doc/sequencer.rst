@@ -101,6 +101,10 @@ Ports
      - in
      - 1
      - bit of modulator Q
+   * - loopback
+     - in
+     - 1
+     - turns the tone generator on, a setting like mode
    * - chop
      - out
      - 1
@@ -129,6 +133,14 @@ Ports
      - out
      - 1
      - overload flag of the stored word at address, on the same edge as readout
+   * - tone_enable
+     - out
+     - 1
+     - ENT of the tone generator, equal to loopback at all times
+   * - tone_code
+     - out
+     - 7
+     - sign and level of the tone's sample launched on this edge, 0 with loopback low
 
 The first version's signature_i and signature_q outputs were removed. Every signature is read
 through the address, and no test or flow step used them.
@@ -226,6 +238,37 @@ overload output shows the flag at address on the same edge as readout shows the 
 two are read together. Reset and every accepted start clear every flag, and a refused start
 changes none. A flag that no window has written reads 0, and so do the unused addresses.
 
+Tone code
+---------
+
+The tone generator beside the analyzer takes its enable and its code from the sequencer.
+tone_enable is loopback itself, with no register in between, so the generator is on whenever the
+setting is, in reset too, and has settled before the first window begins. Any mode can run with
+loopback high.
+
+tone_code is {sign, level}, the level of the tone's sample launched on each falling edge. It is
+formed from the free-running count p before that edge, the same count whose 0 begins every
+window, as the sample index n below. sign is 1 for n < 0 and level is |n|, 0 to 36.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Count p
+     - n
+   * - 0 to 36
+     - p
+   * - 36 to 108
+     - 72 - p
+   * - 108 to 143
+     - p - 144
+
+The generator puts sin(2.5 n degrees) of its amplitude between its outputs for the code of n.
+Sample n of a window is launched at count n mod 144, so every window sees whole periods of
+the tone from phase 0 at its first sample. The code changes on the same edge as chop, and like
+chop it passes a latch in the generator that is transparent in phi2 only, so it holds while the
+sample is taken. Reset and loopback low hold the code at 0, the generator's midpoint.
+
 Timing
 ------
 
@@ -264,14 +307,18 @@ asserts error, leaves busy low and changes no word. The next accepted start clea
 while busy, including the wait for count 0, is ignored.
 
 Reset sets chop and chop_q high, busy, done, error and overload low, every stored word and the
-readout to -131072, and every overload flag to 0.
+readout to -131072, every overload flag to 0 and tone_code to 0. tone_enable follows loopback
+through reset.
 
 Co-simulation wrapper
 ---------------------
 
-``rtl/sieve_cosim.sv`` puts the sequencer behind one input vector and one output vector, because
-vlnggen reorders ports and the Icarus bridge of d_cosim drops the bits of a port wider than 32.
-d_cosim lists nodes most significant bit first. Sweep is held low.
+``rtl/sieve_cosim.sv`` puts the sequencer behind one input vector and two output vectors,
+because the Icarus bridge of d_cosim (``ivlng``) drops the bits of a port wider than 32. The
+bridge takes the ports in their declared order, and d_cosim lists nodes port after port and most
+significant bit first, so a deck lists the 8 nodes of tone_bits after the 26 of out_bits.
+Verilator's vlnggen can reorder ports, so the wrapper is meant for the Icarus bridge alone, which
+every deck uses. Sweep is held low.
 
 .. list-table::
    :header-rows: 1
@@ -286,10 +333,15 @@ d_cosim lists nodes most significant bit first. Sweep is held low.
    * - out_bits
      - 26
      - chop, chop_q, busy, done, error, word[1:0], overload, readout[17:0]
+   * - tone_bits
+     - 8
+     - tone_enable, tone_code[6:0]
 
-The plusargs ``+mode=N``, ``+harmonic=K`` and ``+periods=M`` are all required. The wrapper stops
-with ``$fatal`` when one is missing or does not fit its port (mode above 3, k above 7, M above
-1023 or any of them negative), because a wrapped value could be a setting the sequencer accepts.
+The plusargs ``+mode=N``, ``+harmonic=K``, ``+periods=M`` and ``+loopback=L`` are all required.
+The wrapper stops with ``$fatal`` when one is missing or does not fit its port (mode above 3, k
+above 7, M above 1023, loopback above 1 or any of them negative), because a wrapped value could
+be a setting the sequencer accepts. The enable follows ``+loopback`` from time zero, without
+waiting for reset. The analyzer's decks give ``+loopback=0`` unless they run the generator.
 Settings that fit but are refused (mode 3, k = 5, M odd) reach the sequencer and assert error.
 
 The wrapper drives the address from a word index w through the words 2k, 2k + 1, 16 + 2k and
@@ -369,22 +421,36 @@ of the table and for these:
 A placed pattern must also give the reference flag that it was placed for, so a pattern that
 misses its threshold fails the bench rather than passing it. Every flag must read 0 in the 32
 clocks after each start, and every flag that no window wrote must read 0 after done. A refused
-start must leave every flag as it was, and flags are set when the refused starts are made. The
-bench makes 2,026 checks.
+start must leave every flag as it was, and flags are set when the refused starts are made.
+
+The testbench records the code launched with every sample and checks, for every window of every
+case, that sample n carries the code of sin(2.5 n degrees), or 0 with loopback low. Loopback
+alternates from case to case, so every mode runs with it high and with it low. On every falling
+edge, reset included, tone_enable is checked against loopback and the code against the bench's
+own count of edges since reset, so a code that followed a restarted count would fail. Last,
+loopback is switched 40 times between edges at phases across the period while a measurement
+runs. The enable must follow before the next edge, and the code must return at the phase of the
+free-running count. The bench makes 2,284 checks.
 
 ``make -C rtl cosim`` runs the wrapper beside a bare sequencer on random bits in the three modes
 and checks the word, readout and overload on each of the twelve edges from E, the edge on which
 each word first appears, the control bits against the bare sequencer, and which words are
 written. Modulator I's bit is held high for 40 clocks of the first window, so word 0 is flagged.
 The four flags must not repeat every two words, or a flag shown on the wrong edge could pass.
+tone_bits must equal the bare sequencer's enable and code on every edge from time zero, the
+enable must equal ``+loopback`` throughout, and the code must be 0 throughout with loopback low
+and other than 0 on most edges with it high. Each mode runs once with loopback high and once
+with it low.
 
 ``make -C rtl reset`` (row sequencer_reset) applies reset at power-up, while idle, while waiting
 for count 0, in a quadrature window, in a sweep, after the last sample of a sweep, on a clock
 edge, in a parallel window, after a parallel measurement, in a swapped window, at the end of a
-cross-check sweep and at 30 random moments with random modes, mode 3 among them. It counts every
-output that is x or z during reset and at each of the 32 readout addresses afterwards
-(unknown_outputs), and separately every output that differs from its reset value there
-(wrong_reset_values). Both bits are held high through the measurements before the resets when
+cross-check sweep and at 30 random moments with random modes, mode 3 among them. Loopback is high
+through the fixed cases and alternates over the random ones. It counts every output that is x or
+z during reset and at each of the 32 readout addresses afterwards (unknown_outputs), and
+separately every output that differs from its reset value there (wrong_reset_values). For the
+tone outputs that value is the enable equal to loopback and the code 0 in reset, then the code
+of the count from reset on. Both bits are held high through the measurements before the resets when
 idle and after a parallel measurement, and their two words must read flagged before the reset
 (unset_flags), so the reset is seen to clear set flags. The planted fault
 ``tests/faults/signature_not_reset.patch`` removes the reset of the stored words.
@@ -402,9 +468,9 @@ busy, done and error never differed, and chop_q stayed high. readout agreed on e
 it showed a written word, except on the edge that writes the word, where only the new sequencer
 shows it.
 
-``python3 flow/run.py`` (row sequencer_flow) was run once on this sequencer, overload flag
-included (EDGE_CARRY = 1), outside CI. It reported 0 violations (routing, antenna and DRC) and this slack with the
-5% derate:
+``python3 flow/run.py`` (row sequencer_flow) was run on this sequencer, tone code and enable
+included, outside CI. It reported 0 violations (routing, antenna and DRC), and the detailed router
+cleared its last errors in its fifth pass. The slack with the 5% derate is given below.
 
 .. list-table::
    :header-rows: 1
@@ -414,10 +480,14 @@ included (EDGE_CARRY = 1), outside CI. It reported 0 violations (routing, antenn
      - Slow view
      - Fast view
    * - Setup
-     - 679.37 ns
-     - 689.70 ns
+     - 519.62 ns
+     - 520.39 ns
    * - Hold
-     - 0.323 ns
-     - 0.093 ns
+     - 0.375 ns
+     - 0.113 ns
 
-Synthesis gave 3,196 cells, 544 of them flip-flops, and the die is 275.69 um square.
+The worst setup path runs from loopback to tone_enable, which pass through no register and
+therefore carry both port budgets of 20% of the period. Every setup path that starts or ends at a
+register keeps at least 679.55 ns at the slow view and 689.86 ns at the fast view, as before the
+tone outputs were added. Synthesis gave 3,174 cells, 551 of them flip-flops,
+and the die is 277.37 um square.

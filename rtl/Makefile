@@ -38,14 +38,15 @@ $(OUT)/tb_sieve_sequencer_reset.vvp: sieve_sequencer.sv tb/tb_sieve_sequencer_re
 
 .PHONY: table bench reset
 
-# the d_cosim wrapper's word timing in each mode
-COSIM_RUNS := 0:1:2 1:1:2 2:1:2 1:4:4 2:0:2 0:3:4
+# the d_cosim wrapper's word timing and tone bits in each mode, loopback on and off
+COSIM_RUNS := 0:1:2:1 1:1:2:0 2:1:2:1 1:4:4:1 2:0:2:0 0:3:4:0
 
 cosim: $(OUT)/tb_sieve_cosim.vvp
 	@for run in $(COSIM_RUNS); do \
 		set -- $$(echo $$run | tr : ' '); \
-		vvp -n $< +mode=$$1 +harmonic=$$2 +periods=$$3 > $(OUT)/cosim_$$1_$$2_$$3.log; \
-		status=$$?; grep -v '^ok' $(OUT)/cosim_$$1_$$2_$$3.log; [ $$status -eq 0 ] || exit 1; \
+		log=$(OUT)/cosim_$$1_$$2_$$3_$$4.log; \
+		vvp -n $< +mode=$$1 +harmonic=$$2 +periods=$$3 +loopback=$$4 > $$log; \
+		status=$$?; grep -v '^ok' $$log; [ $$status -eq 0 ] || exit 1; \
 	done
 
 $(OUT)/tb_sieve_cosim.vvp: sieve_sequencer.sv sieve_cosim.sv tb/tb_sieve_cosim.sv

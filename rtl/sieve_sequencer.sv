@@ -11,13 +11,16 @@ module sieve_sequencer (
     input  logic [4:0]         address,
     input  logic               d,
     input  logic               d_q,
+    input  logic               loopback,
     output logic               chop,
     output logic               chop_q,
     output logic               busy,
     output logic               done,
     output logic               error,
     output logic signed [17:0] readout,
-    output logic               overload
+    output logic               overload,
+    output logic               tone_enable,
+    output logic [6:0]         tone_code
 );
 
     localparam logic [7:0]  LAST_PHASE    = 8'd143;
@@ -129,6 +132,26 @@ module sieve_sequencer (
             phase <= 8'd0;
         else
             phase <= (phase == LAST_PHASE) ? 8'd0 : phase + 8'd1;
+    end
+
+    // tone generator on from the setting alone, so it settles before reset lets go
+    assign tone_enable = loopback;
+
+    // level of the sample launched on this edge, n = p, 72 - p or p - 144 by phase
+    logic       tone_negative;
+    logic [7:0] tone_fold;
+    logic [5:0] tone_level;
+    assign tone_negative = (phase > 8'd72);
+    assign tone_fold     = tone_negative ? phase - 8'd72 : phase;
+    assign tone_level    = (tone_fold > 8'd36) ? 6'(8'd72 - tone_fold) : tone_fold[5:0];
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            tone_code <= 7'd0;
+        else if (tone_enable)
+            tone_code <= {tone_negative, tone_level};
+        else
+            tone_code <= 7'd0;
     end
 
     // window sequence and choppers

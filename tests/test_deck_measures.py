@@ -137,3 +137,30 @@ def test_clockgen_missing_phase_prints_no_figure(tmp_path):
                    edit=(r"^vp2 p2 0 pulse.*$", "vp2 p2 0 0"), measure="measure_clockgen.spice")
     assert not re.search(r"^gap_ns = ", log, re.MULTILINE)
     assert "cycle measures failed" in log
+
+
+@pytest.mark.parametrize("slow_load", ["heavy", "light"])
+def test_buffer_loop_margin_and_the_worse_load(tmp_path, slow_load):
+    slow, fast = 2.8e-12, 0.5e-12
+    params = {f"{load}_c2": (slow if load == slow_load else fast) for load in ("heavy", "light")}
+    log = run_case(tmp_path, "buffer_loop_two_pole.sp", params, measure="measure_buffer_loop.spice")
+    crossover, margin = two_pole(slow)
+    fast_crossover, fast_margin = two_pole(fast)
+    assert figure(log, "pm_deg") == pytest.approx(margin, abs=0.5)
+    assert figure(log, f"pm_{slow_load}_deg") == pytest.approx(margin, abs=0.5)
+    assert figure(log, "dc_gain_db") == pytest.approx(60.0, abs=0.1)
+    assert figure(log, "ugf_mhz") == pytest.approx(min(crossover, fast_crossover), rel=0.02)
+    assert margin < 75 < fast_margin
+
+
+@pytest.mark.parametrize("rref,expected", [("1meg", 2.25), ("500k", 3.5)])
+def test_tone_currents_drawn_and_averaged(tmp_path, rref, expected):
+    log = run_case(tmp_path, "tone_currents.sp", {"rref": rref}, measure="measure_tone_currents.spice")
+    assert figure(log, "i_on_ua") == pytest.approx(18.0, rel=1e-3)
+    assert figure(log, "iref_on_ua") == pytest.approx(expected, rel=2e-3)
+
+
+def test_tone_currents_without_the_supply_fail(tmp_path):
+    log = run_case(tmp_path, "tone_currents.sp", {"rref": "1meg"}, measure="measure_tone_currents.spice",
+                   edit=(r"^vtone .*$", "vother vddt 0 1.8"))
+    assert not re.search(r"^i_on_ua = 18", log, re.MULTILINE)

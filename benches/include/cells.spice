@@ -7,3 +7,6 @@
 .include $ROOT/cells/sieve_bias.spice
 .include $ROOT/cells/sieve_comparator.spice
 .include $ROOT/cells/sieve_clockgen.spice
+.include $ROOT/cells/sieve_tone.spice
+.include $ROOT/cells/sieve_tone_string.spice
+.include $ROOT/cells/sieve_tone_buffer.spice

@@ -8,8 +8,9 @@ module tb_sieve_cosim;
 
     logic clk = 1'b0, rst_n = 1'b0, start = 1'b0, d = 1'b0, d_q = 1'b0;
     logic [25:0] out_bits;
+    logic [7:0]  tone_bits;
 
-    sieve_cosim dut (.in_bits({clk, rst_n, start, d, d_q}), .out_bits(out_bits));
+    sieve_cosim dut (.in_bits({clk, rst_n, start, d, d_q}), .out_bits(out_bits), .tone_bits(tone_bits));
 
     logic chop, chop_q, busy, done, error, overload;
     logic [1:0] word;
@@ -17,36 +18,40 @@ module tb_sieve_cosim;
     assign {chop, chop_q, busy, done, error, word, overload, readout} = out_bits;
 
     // the same sequencer on its own, read through its address afterwards
-    integer mode_arg, harmonic_arg, periods_arg;
+    integer mode_arg, harmonic_arg, periods_arg, loopback_arg;
     logic [4:0] address = 5'd0;
     logic reference_chop, reference_chop_q, reference_busy, reference_done, reference_error;
-    logic reference_overload;
+    logic reference_overload, reference_tone_enable;
+    logic [6:0] reference_tone_code;
     logic signed [17:0] reference_readout;
 
     initial begin
         if (!$value$plusargs("mode=%d", mode_arg) || !$value$plusargs("harmonic=%d", harmonic_arg)
-            || !$value$plusargs("periods=%d", periods_arg))
-            $fatal(1, "tb_sieve_cosim needs +mode=N, +harmonic=K and +periods=M");
+            || !$value$plusargs("periods=%d", periods_arg) || !$value$plusargs("loopback=%d", loopback_arg))
+            $fatal(1, "tb_sieve_cosim needs +mode=N, +harmonic=K, +periods=M and +loopback=0|1");
     end
 
     sieve_sequencer reference (
-        .clk      (clk),
-        .rst_n    (rst_n),
-        .start    (start),
-        .mode     (mode_arg[1:0]),
-        .sweep    (1'b0),
-        .harmonic (harmonic_arg[2:0]),
-        .periods  (periods_arg[9:0]),
-        .address  (address),
-        .d        (d),
-        .d_q      (d_q),
-        .chop     (reference_chop),
-        .chop_q   (reference_chop_q),
-        .busy     (reference_busy),
-        .done     (reference_done),
-        .error    (reference_error),
-        .readout  (reference_readout),
-        .overload (reference_overload)
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .start       (start),
+        .mode        (mode_arg[1:0]),
+        .sweep       (1'b0),
+        .harmonic    (harmonic_arg[2:0]),
+        .periods     (periods_arg[9:0]),
+        .address     (address),
+        .d           (d),
+        .d_q         (d_q),
+        .loopback    (loopback_arg[0]),
+        .chop        (reference_chop),
+        .chop_q      (reference_chop_q),
+        .busy        (reference_busy),
+        .done        (reference_done),
+        .error       (reference_error),
+        .readout     (reference_readout),
+        .overload    (reference_overload),
+        .tone_enable (reference_tone_enable),
+        .tone_code   (reference_tone_code)
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -62,6 +67,19 @@ module tb_sieve_cosim;
         since_start <= (busy || start) ? since_start + 1 : 0;
 
     integer failures = 0, checks = 0;
+
+    // tone bits against the bare sequencer on every edge from time zero, reset included
+    integer tone_edges = 0, tone_mismatches = 0, tone_coded = 0, tone_enabled = 0;
+    always @(negedge clk) begin
+        #1;
+        tone_edges++;
+        if (tone_bits !== {reference_tone_enable, reference_tone_code})
+            tone_mismatches++;
+        if (tone_bits[6:0] != 7'd0)
+            tone_coded++;
+        if (tone_bits[7] === loopback_arg[0])
+            tone_enabled++;
+    end
 
     task automatic check(input string name, input logic ok, input string detail);
         checks++;
@@ -118,6 +136,12 @@ module tb_sieve_cosim;
             @(negedge clk) #2;
         end
         check("control bits", mismatches == 0, $sformatf("%0d clocks differ from the sequencer", mismatches));
+        check("tone bits", tone_mismatches == 0 && tone_enabled == tone_edges,
+              $sformatf("%0d of %0d edges differ from the sequencer, enable other than +loopback on %0d",
+                        tone_mismatches, tone_edges, tone_edges - tone_enabled));
+        check("tone code", loopback_arg[0] ? tone_coded > tone_edges / 2 : tone_coded == 0,
+              $sformatf("code other than 0 on %0d of %0d edges with loopback %0d", tone_coded, tone_edges,
+                        loopback_arg));
 
         // the four words through the sequencer's own address
         for (int w = 0; w < 4; w++) begin
@@ -162,8 +186,8 @@ module tb_sieve_cosim;
             check("words 2 and 3 unwritten", words[2] === UNWRITTEN && words[3] === UNWRITTEN,
                   $sformatf("%0d, %0d", words[2], words[3]));
 
-        $display("cosim wrapper, mode %0d, k = %0d, M = %0d: %0d checks, %0d failures", mode_arg,
-                 harmonic_arg, periods_arg, checks, failures);
+        $display("cosim wrapper, mode %0d, k = %0d, M = %0d, loopback %0d: %0d checks, %0d failures", mode_arg,
+                 harmonic_arg, periods_arg, loopback_arg, checks, failures);
         $display("failures = %0d", failures);
         if (failures != 0)
             $fatal(1, "cosim wrapper test failed");

@@ -22,6 +22,11 @@ module tb_sieve_sequencer;
     logic chop, chop_q, busy, done, error, overload;
     logic signed [17:0] readout;
 
+    // on through reset, so the code is seen held at 0 with the generator on
+    logic loopback = 1'b1;
+    logic tone_enable;
+    logic [6:0] tone_code;
+
     sieve_sequencer dut (.*);
 
     always #(PERIOD / 2) clk = ~clk;
@@ -254,6 +259,40 @@ module tb_sieve_sequencer;
             launched[0][clocks + 1 - sample_base] = chop;
             launched[1][clocks + 1 - sample_base] = chop_q;
         end
+
+    // tone code launched with each of those samples
+    logic [6:0] tone_launched [0:MAX_SAMPLES-1];
+    always @(posedge clk)
+        if (clocks + 1 >= sample_base && clocks + 1 - sample_base < record_samples)
+            tone_launched[clocks + 1 - sample_base] = tone_code;
+
+    // {n < 0, |n|} of the tone's sample at phase p
+    function automatic logic [6:0] tone_of(input integer p);
+        integer n;
+        if (p <= 36)
+            n = p;
+        else if (p <= 108)
+            n = 72 - p;
+        else
+            n = p - 144;
+        return {n < 0, 6'((n < 0) ? -n : n)};
+    endfunction
+
+    // The enable and the code on every edge. The phase is the bench's own count of edges since
+    // reset, so a code that follows a restarted counter fails here.
+    integer tone_edges = 0, tone_errors = 0;
+    always @(negedge clk) begin
+        #1;
+        tone_edges++;
+        if (tone_enable !== loopback
+            || tone_code !== ((rst_n && loopback && clocks > 0) ? tone_of((clocks - 1) % SAMPLES) : 7'd0)) begin
+            tone_errors++;
+            if (tone_errors <= 10)
+                $display("tone at clock %0d: loopback %b, enable %b, code %b, expected %b", clocks, loopback,
+                         tone_enable, tone_code,
+                         (rst_n && loopback && clocks > 0) ? tone_of((clocks - 1) % SAMPLES) : 7'd0);
+        end
+    end
 
     // the overload rule and the signature over the bits fed to modulator m in window w
     task automatic reference(input integer w, input integer m, output logic flag, output integer signature,
@@ -566,6 +605,21 @@ module tb_sieve_sequencer;
                   $sformatf("%0d words that no window wrote read other than -131072", unwritten));
     endtask
 
+    // Every window's codes from its first sample, whole periods of sin(2.5 n degrees), or all 0
+    // with loopback off.
+    task automatic check_tone(input string name, input integer mode_value);
+        integer wrong;
+        for (int w = 0; w < window_count; w++) begin
+            wrong = 0;
+            for (int n = 0; n < window_samples; n++)
+                if (tone_launched[w * window_samples + n] !== (loopback ? tone_of(n % SAMPLES) : 7'd0))
+                    wrong++;
+            check($sformatf("%s window %0d tone", name, w), wrong == 0,
+                  $sformatf("mode %0d, loopback %b, %0d of %0d samples launched another code", mode_value,
+                            loopback, wrong, window_samples));
+        end
+    endtask
+
     task automatic run_case(input integer c);
         logic signed [17:0] cleared [0:ADDRESSES-1];
         logic   cleared_flag [0:ADDRESSES-1];
@@ -604,6 +658,7 @@ module tb_sieve_sequencer;
         end
 
         patterned = 1'b0;
+        loopback = c[0];
         clear_patterns();
         plan_windows(case_mode[c], case_sweep[c], case_harmonic[c], case_periods[c]);
         misplaced = 0;
@@ -700,9 +755,12 @@ module tb_sieve_sequencer;
         check({name, " unwritten words"}, unwritten == 0,
               $sformatf("%0d words that no window wrote read other than -131072", unwritten));
         check_words(name, 1'b1);
+        check_tone(name, case_mode[c]);
     endtask
 
     // a measurement on patterns or on the modulators, started on count 0
+    integer flag_runs = 0;
+
     task automatic run_flag_case(input string name, input integer mode_value, input integer sweep_value,
                                  input integer k_value, input integer periods_value);
         logic signed [17:0] cleared [0:ADDRESSES-1];
@@ -711,6 +769,8 @@ module tb_sieve_sequencer;
 
         check({name, " idle"}, !busy && chop === 1'b1 && chop_q === 1'b1,
               $sformatf("busy %b chop %b chop_q %b", busy, chop, chop_q));
+        flag_runs++;
+        loopback = flag_runs[0];
         mode = mode_value[1:0];
         sweep = sweep_value[0];
         harmonic = k_value[2:0];
@@ -754,6 +814,7 @@ module tb_sieve_sequencer;
 
         read_all();
         check_words(name, 1'b0);
+        check_tone(name, mode_value);
         patterned = 1'b0;
     endtask
 
@@ -846,6 +907,21 @@ module tb_sieve_sequencer;
         end
         patterned = 1'b1;
         run_flag_case(name, 2, 1, 0, 2);
+    endtask
+
+    // Loopback switched between edges at phases across the period. The enable must follow at
+    // once, and the code must come back at the phase of the free-running count.
+    task automatic tone_switching();
+        integer late;
+        late = 0;
+        for (int i = 0; i < 40; i++) begin
+            repeat ((i * 37) % 11 + 1) @(negedge clk);
+            #(PERIOD / 4) loopback = !loopback;
+            #1 if (tone_enable !== loopback)
+                late++;
+        end
+        check("tone enable follows loopback between edges", late == 0,
+              $sformatf("enable differed from loopback after %0d of 40 switches", late));
     endtask
 
     task automatic refuse(input logic [1:0] mode_value, input logic sweep_value, input logic [2:0] k,
@@ -967,7 +1043,12 @@ module tb_sieve_sequencer;
             start = 1'b1;
             @(negedge clk) #2 start = 1'b0;
             check("good start after a refused one", busy && !error, $sformatf("busy %b error %b", busy, error));
+
+            tone_switching();
         end
+
+        check("tone on every edge", tone_errors == 0 && tone_edges > 0,
+              $sformatf("%0d of %0d edges with enable or code other than expected", tone_errors, tone_edges));
 
         $display("sequencer bench: %0d checks, %0d failures", checks, failures);
         $display("failures = %0d", failures);

@@ -13,6 +13,8 @@ module tb_sieve_sequencer_reset;
     logic [4:0] address = 5'd0;
     logic chop, chop_q, busy, done, error, overload;
     logic signed [17:0] readout;
+    logic loopback = 1'b1, tone_enable;
+    logic [6:0] tone_code;
 
     sieve_sequencer dut (.*);
 
@@ -26,19 +28,39 @@ module tb_sieve_sequencer_reset;
 
     task automatic check_known(input string when);
         checks++;
-        if ((^{chop, chop_q, busy, done, error, readout, overload}) === 1'bx) begin
+        if ((^{chop, chop_q, busy, done, error, readout, overload, tone_enable, tone_code}) === 1'bx) begin
             unknown++;
-            $display("unknown output %s, address %0d, at %0t: chop %b chop_q %b busy %b done %b error %b readout %h overload %b",
-                     when, address, $time, chop, chop_q, busy, done, error, readout, overload);
+            $display("unknown output %s, address %0d, at %0t: chop %b chop_q %b busy %b done %b error %b readout %h overload %b tone_enable %b tone_code %b",
+                     when, address, $time, chop, chop_q, busy, done, error, readout, overload, tone_enable,
+                     tone_code);
         end
     endtask
 
-    // the values that reset leaves, until the next start
+    // the sequencer's sample count
+    integer clocks = 0;
+    always @(negedge clk or negedge rst_n)
+        if (!rst_n) clocks <= 0;
+        else clocks <= clocks + 1;
+
+    // {n < 0, |n|} of the tone's sample launched on the edge that leaves count clocks
+    function automatic logic [6:0] tone_after(input integer count);
+        integer p, n;
+        if (!rst_n || !loopback || count == 0)
+            return 7'd0;
+        p = (count - 1) % 144;
+        n = (p <= 36) ? p : ((p <= 108) ? 72 - p : p - 144);
+        return {n < 0, 6'((n < 0) ? -n : n)};
+    endfunction
+
+    // The values that reset leaves, until the next start. The enable follows loopback throughout,
+    // and the code is 0 in reset and follows the count from reset on.
     task automatic check_reset_values(input string when);
-        if ({chop, chop_q, busy, done, error} !== 5'b11000 || readout !== UNWRITTEN || overload !== 1'b0) begin
+        if ({chop, chop_q, busy, done, error} !== 5'b11000 || readout !== UNWRITTEN || overload !== 1'b0
+            || tone_enable !== loopback || tone_code !== tone_after(clocks)) begin
             wrong++;
-            $display("wrong value %s, address %0d, at %0t: chop %b chop_q %b busy %b done %b error %b readout %0d overload %b",
-                     when, address, $time, chop, chop_q, busy, done, error, readout, overload);
+            $display("wrong value %s, address %0d, at %0t: chop %b chop_q %b busy %b done %b error %b readout %0d overload %b tone_enable %b tone_code %b",
+                     when, address, $time, chop, chop_q, busy, done, error, readout, overload, tone_enable,
+                     tone_code);
         end
     endtask
 
@@ -48,12 +70,6 @@ module tb_sieve_sequencer_reset;
         d <= 1'($random(seed)) | held;
         d_q <= 1'($random(seed)) | held;
     end
-
-    // the sequencer's sample count
-    integer clocks = 0;
-    always @(negedge clk or negedge rst_n)
-        if (!rst_n) clocks <= 0;
-        else clocks <= clocks + 1;
 
     // start seen on count 0 when aligned, so the windows begin on that clock
     task automatic launch(input logic aligned, input logic [1:0] mode_value, input logic sweep_mode,
@@ -168,6 +184,7 @@ module tb_sieve_sequencer_reset;
 
         // random settings, mode 3 among them, reset at random times
         for (int round = 0; round < 30; round++) begin
+            loopback = round[0];
             launch($urandom(seed) % 2, $urandom(seed) % 4, $urandom(seed) % 2, $urandom(seed) % 8,
                    2 * ($urandom(seed) % 3 + 1));
             repeat ($urandom(seed) % 3000) @(negedge clk);

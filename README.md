@@ -55,11 +55,11 @@ The figures below come from the whole `signoff run` of `signoff/iron_sieve.toml`
 | Model minus transistors at 225 degrees (`agree_225`) | within 3 counts | 0, 0 | | | 0, 0 | model and core extracted |
 | Integrator step per bit against Cdac Vref / Cf (`dac_step`) | within 0.1% | -0.67% | -0.49% | -0.58% | -0.70% | core extracted |
 | Comparator hysteresis (`comparator`) | within 0.5 mV | 0 | 0 | 0 | 0 | schematic |
-| Sequencer bench against the model's signatures, every mode (`sequencer`) | 0 failures | 0 of 2026 checks | | | | RTL |
+| Sequencer bench against the model's signatures, every mode (`sequencer`) | 0 failures | 0 of 2284 checks | | | | RTL |
 | Unknown outputs after reset (`sequencer_reset`) | 0 | 0 | | | | RTL |
 | Routing, antenna and DRC violations of the stock flow (`sequencer_flow`) | 0 | 0 | | | | OpenROAD |
-| Setup and hold slack, slow view, 5% derate (`sequencer_flow`) | at least 0 ns | 679.37 ns, 0.323 ns | | | | OpenROAD |
-| Setup and hold slack, fast view, 5% derate (`sequencer_flow`) | at least 0 ns | 689.70 ns, 0.093 ns | | | | OpenROAD |
+| Setup and hold slack, slow view, 5% derate (`sequencer_flow`) | at least 0 ns | 519.62 ns, 0.3745 ns | | | | OpenROAD |
+| Setup and hold slack, fast view, 5% derate (`sequencer_flow`) | at least 0 ns | 520.39 ns, 0.1125 ns | | | | OpenROAD |
 | In-range windows flagged as overloaded, 2740 windows (`hd3`) | 0 | 0 | 0 | 0 | 0 | model with the swing bench |
 | 0.9 Vref windows left unflagged, 920 windows (`hd3`) | 0 | 0 | 0 | 0 | 0 | model with the swing bench |
 
@@ -86,8 +86,23 @@ The figures below come from the whole `signoff run` of `signoff/iron_sieve.toml`
 | Differential phase margin, the same load (`ota_loop_dual`) | at least 60 degrees | 80.6 | 86.6 | 82.3 | 76.9 | core extracted |
 | Common-mode phase margin, the same load (`ota_loop_dual`) | at least 60 degrees | 87.4 | 86.7 | 86.7 | 87.4 | core extracted |
 
-The run of `signoff/iron_sieve.toml` ended in SIGNOFF OPEN with one open item, the step per bit, which misses its limit at every corner and stands in `signoff/pending` after three attempts, whose records the row carries as out of reach. The five planted faults (the DAC switches on D alone, the stored signatures left out of reset, the pmos cascode-gate pair with its source on the rail, the two counters' words swapped in the cross-check's second window, and the overload flags not cleared by an accepted start) were each caught. The overload flag was set at 0.9 Vref on transistors in the run recorded in `doc/overload.rst` (`make overload_09`). `signoff/sieve_core.toml` ended in SIGNOFF PASS: the drawn core is 325 um by 86 um and passes DRC, LVS and extraction. The tone generator of the specification's later work is not built and stands in `signoff/pending`.
+### Tone generator
 
+The on-chip tone generator `sieve_tone` (a string of 394 identical res_high_po units, binary tap trees, code latches transparent in phi2 and two unity-gain buffers) sits beside the analyzer and is driven by the sequencer from the same clock. Its figures below are schematic, from `signoff sim` of its benches in this session (tt and ss_hot of `tone_generator`, `tone_taps` at 20 seeds, `tone_buffer_loop` at every corner) and from plain ngspice runs of the same `tone_generator` deck at ss_cold and ff_cold; the CI run's figures follow in the run-times paragraph below.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist |
+|---|---|---|---|---|---|---|
+| Amplitude of the 144 samples against 0.5 Vref (`tone_generator`) | within 0.5% | -0.024% | 0.072% | -0.01% | -0.05% | schematic |
+| Worst of harmonics 2 to 7 (`tone_generator`) | at most -60 dBc (goal -70) | -75.2 dBc | -74.9 dBc | -74.4 dBc | -75.4 dBc | schematic |
+| Worst of harmonics 2 to 7 over 20 seeds (`tone_taps`) | at most -60 dBc | -65.4 dBc | | | | schematic, tap operating points |
+| Settling margin before phi1 ends, 0.1% of A (`tone_generator`) | at least 0 ns | 125.5 ns | 93.4 ns | 163 ns | 170 ns | schematic |
+| Buffer phase margin with its load (`tone_buffer_loop`) | at least 60 degrees | 88.3 | 93.6 | 89.1 | 84.9 | schematic |
+| Generator supply current, on (`tone_generator`) | at most 30 uA at tt | 26.7 uA | 25.6 uA | 25.7 uA | 28.1 uA | schematic |
+| Supply and reference current, ENT low (`tone_generator`) | below 1 uA | 0.012 uA | 0.025 uA | 0.010 uA | 0.013 uA | schematic |
+| Loopback on transistors, fundamental against the designed 0.4999 Vref, M = 2 (`loopback`) | within 5% | 1.88% (0.006% without the boundary residues) | | | | core extracted, generator schematic |
+| Loopback, worst of H2 to H4 read at M = 512 (`tone_generator`) | at most -50 dBc | -67.7 dBc | -70.9 dBc | | | model with the corner's levels |
+
+The run of `signoff/iron_sieve.toml` ended in SIGNOFF OPEN with one open item, the step per bit, which misses its limit at every corner and stands in `signoff/pending` after three attempts, whose records the row carries as out of reach. The five planted faults (the DAC switches on D alone, the stored signatures left out of reset, the pmos cascode-gate pair with its source on the rail, the two counters' words swapped in the cross-check's second window, and the overload flags not cleared by an accepted start) were each caught. The overload flag was set at 0.9 Vref on transistors in the run recorded in `doc/overload.rst` (`make overload_09`). `signoff/sieve_core.toml` ended in SIGNOFF PASS: the drawn core is 325 um by 86 um and passes DRC, LVS and extraction. 
 The tone at ss_hot reads 0.30% (I21 = -68) in this run, where the previous release's README gave -1.10% (I21 = -64), and its residue-corrected error moved from 0.044% to 0.049%. The decks now read the signatures by readout address after done, and the co-simulation's bridges change at other moments, so the transistor run takes other timepoints. A state within a fraction of a count of the comparator's threshold at a window boundary then falls the other way, which moves a signature by whole counts while the corrected figure stays put. The model agreement reads 0 counts at every corner in both runs.
 
 The sequencer goes through the stock OpenROAD flow for sky130hd in the bench `sequencer_flow`, from synthesis to a routed and filled layout with its GDS. The flow repairs timing at a slow and a fast Liberty view of the kit together, and the slack is read afterwards from the final layout with the flow's one OpenRCX extraction at both views and a 5% derate on early and late delays. The kit has no view at 125 C or 1.98 V, so `sky130_fd_sc_hd__ss_100C_1v60` and `sky130_fd_sc_hd__ff_n40C_1v95` stand in. Violations add the detailed router's remaining errors, the nets that break the antenna rule and the markers of the flow's KLayout DRC. The flow's LVS step is not run. The clock is the 868.06 ns period of CLK, and every register takes its falling edge. Inputs and outputs are given 20% of the period, counted from the mean arrival of the clock tree, with a minimum of 0 ns, and the hold slack includes the removal check of rst_n.
@@ -102,9 +117,10 @@ On a fresh machine with the tools below, in a clone of this repository:
 
 ```
 make tone           # the analyzer on the 0.5 Vref tone at tt: signatures, amplitude and phase
+make tone_string    # the tone string's unit count and cells/sieve_tone_string.spice
 make check          # the Python and Icarus tests, then signoff run on every configuration
 make layout         # build/gds/sieve_core.gds from layout/sieve_core.py
-make plots          # the datasheet's curves (hd3 and ota_loop at tt) and the layout picture
+make plots          # the datasheet's curves (hd3, ota_loop and tone_generator at tt) and the layout picture
 make crossings      # the shortest benches at the crossings, written to doc/crossings.rst
 make zero_mismatch  # zero on transistors beside the model at two seeds, doc/zero_mismatch.rst
 make flow           # the sequencer through the OpenROAD flow in build/flow, and its figures
@@ -123,8 +139,8 @@ The project needs ngspice 45 with XSPICE and its Icarus co-simulation (`ivlng`),
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a block, sized from the tables, the modulator `sieve_modulator` (core, comparator, clock generator), and the tops `sieve_analyzer` and `sieve_analyzer_dual` included by the benches |
-| `sizing/` | gm/ID, Ron and gate delay tables generated with ngspice, and their look-ups |
+| `cells/` | one SPICE subcircuit a block, sized from the tables, the tone generator `sieve_tone` (its string `sieve_tone_string` is generated by `sizing/tone_string.py`, and its buffer is `sieve_tone_buffer`), the modulator `sieve_modulator` (core, comparator, clock generator), and the tops `sieve_analyzer` and `sieve_analyzer_dual` included by the benches |
+| `sizing/` | the tone string's unit count and netlist (`make tone_string`), gm/ID, Ron and gate delay tables generated with ngspice, and their look-ups |
 | `rtl/` | the sequencer, its d_cosim wrapper, its self-checking testbench and its reset test |
 | `benches/` | plain ngspice decks, one a bench, for both configurations, and the post-processing of the tone runs |
 | `flow/` | the OpenROAD configuration, constraints and script of the sequencer, and the reading of its reports |
@@ -132,7 +148,7 @@ The project needs ngspice 45 with XSPICE and its Icarus co-simulation (`ivlng`),
 | `crossings/` | the configuration of the crossing corners, outside `signoff/`, and the script of `make crossings` |
 | `overload/` | the configuration and deck of the transistor run at 0.9 Vref (`make overload_09`), outside `signoff/` |
 | `numerics/` | the comparison of the long decks' transient settings (`make numerics`) and the table of each bench's CPU time (`make bench_times`) |
-| `model/` | the modulator model with its leak, settling, offsets and noise, the signature arithmetic, the modes of the dual configuration, the block benches that feed it, the overload flag's rule and study, and the commands of the benches `tone`, `agree_225`, `hd3` (with the overload study), `offset_mc` and `dual_gain` |
+| `model/` | the modulator model with its leak, settling, offsets and noise, the signature arithmetic, the modes of the dual configuration, the block benches that feed it, the overload flag's rule and study, the tone generator's levels, harmonics and settling and the loopback on its levels, and the commands of the benches `tone`, `agree_225`, `hd3` (with the overload study), `offset_mc`, `dual_gain` and `tone_generator` |
 | `signoff/` | the configurations of the analyzer and of the drawn core, the locked limits and the open items |
 | `tests/` | Python tests and planted faults |
 | `doc/` | datasheet, design review, design notes, the sequencer's reference and the overload flag's reference |
