@@ -8,6 +8,10 @@ import sys
 import numpy
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model.tone_levels import level_of_phase  # noqa: E402
+
 CELL = ROOT / "cells" / "sieve_tone_string.spice"
 
 SAMPLES = 144
@@ -55,16 +59,6 @@ def offsets(units):
     quarter = units / 4.0
     return [int(math.floor(quarter * math.sin(math.radians(STEP_DEGREES * m)) + 0.5))
             for m in range(LEVELS + 1)]
-
-
-def level_of_phase(phase):
-    if not 0 <= phase < SAMPLES:
-        raise ValueError(f"phase {phase} is outside 0 to {SAMPLES - 1}")
-    if phase <= LEVELS:
-        return phase
-    if phase <= 3 * LEVELS:
-        return 2 * LEVELS - phase
-    return phase - SAMPLES
 
 
 def samples(units):
