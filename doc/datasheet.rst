@@ -326,11 +326,10 @@ The analyzer samples each step once, at its settled value, and so sees the sine'
 exactly. The staircase itself carries images at 143 and 145 times the tone (about -43 dBc),
 which are left to the signal chain's anti-alias filter.
 
-The figures below are from ``signoff sim`` of the bench ``tone_generator`` (the generator alone
-over one period, loaded by 100 kOhm and 10 pF a side and by the schematic of the analyzer's
-sampling network switching on the same clock, with the sequencer in Icarus) at tt and ss_hot in
-this session, and from plain ngspice runs of the same deck at ss_cold and ff_cold. All are
-schematic. The amplitude and harmonics come from the 144 samples at the falling edges of phi1.
+The figures below are from the bench ``tone_generator`` (the generator alone over one period,
+loaded by 100 kOhm and 10 pF a side and by the schematic of the analyzer's sampling network
+switching on the same clock, with the sequencer in Icarus) in the clean-clone CI run on commit
+adaeaac. All are schematic. The amplitude and harmonics come from the 144 samples at the falling edges of phi1.
 The settling margin is the time from the last excursion beyond 0.1% of A (0.4 mV) of the value
 at the end of phi1, after the step and the sampling kick, to the end of phi1, over the worst
 clock.
@@ -348,8 +347,8 @@ clock.
      - within 0.5%
      - -0.024%
      - 0.072%
-     - -0.01%
-     - -0.05%
+     - -0.014%
+     - -0.054%
    * - Worst of harmonics 2 to 7
      - at most -60 dBc
      - -75.2 dBc (H5)
@@ -360,26 +359,26 @@ clock.
      - at least 0
      - 125.5 ns
      - 93.4 ns
-     - 163 ns
-     - 170 ns
+     - 162.5 ns
+     - 168.5 ns
    * - Kick settled after phi1 starts
      -
      - 301.5 ns
      - 329.5 ns
-     - 260 ns
-     - 260 ns
+     - 259.6 ns
+     - 261.5 ns
    * - Supply current, on
      - at most 30 uA at tt
      - 26.7 uA
      - 25.6 uA
      - 25.7 uA
-     - 28.1 uA
+     - 28.2 uA
    * - String current from VREFP, on
      -
      - 1.22 uA
      - 1.03 uA
      - 1.11 uA
-     - 1.46 uA
+     - 1.45 uA
    * - Supply and reference current, ENT low
      - below 1 uA
      - 0.012 uA
@@ -390,22 +389,22 @@ clock.
      - at most -50 dBc
      - -67.7 dBc (H3)
      - -70.9 dBc (H3)
-     - not run here
-     - not run here
+     - -69.9 dBc (H3)
+     - -70.9 dBc (H3)
 
 Over 20 mismatch samples of the string at tt (bench ``tone_taps``, operating points of the 73
-taps, ``signoff sim`` in this session), the worst of harmonics 2 to 7 reads -77.8 dBc to
+taps, the same CI run), the worst of harmonics 2 to 7 reads -77.8 dBc to
 -65.4 dBc against -60 dBc, with a tap sigma of about 0.22 mV. Units of 0.35 um by 1 um would
 read about -54 dBc on the worst of 20 (``sizing/tone_string.py``, its own mismatch draw of the
 kit's figures), which is why the wider, longer unit is used. The goal of -70 dBc is met at every
 corner on the schematic and missed by the worst seeds.
 
 Each buffer's loop in unity gain (bench ``tone_buffer_loop``, double injection between OUT and
-FB, ``signoff sim`` at every corner) has a phase margin of 84.9 to 93.6 degrees against 60, the
+FB, the same CI run) has a phase margin of 84.9 to 93.6 degrees against 60, the
 worse of the load with and without the sampling capacitors, a crossover of 2.1 to 4.5 MHz and a
 loaded DC gain of 62.6 to 69.8 dB (67.4 dB at tt), about 13 uA a buffer at tt.
 
-In loopback (bench ``loopback``, ``signoff sim`` at tt in this session) the single configuration
+In loopback (bench ``loopback`` at tt, the same CI run) the single configuration
 measures its own tone at M = 2 on transistors, the core extracted and the generator, the bias
 network, the comparator and the clock generator schematic, with the sequencer's loopback setting
 on. It read I11 = 140 and I21 = 4, an amplitude of 0.5093 Vref, 1.88% above the 0.4999 Vref that
@@ -423,7 +422,7 @@ Results
 -------
 
 Every figure below comes from the whole ``signoff run signoff/iron_sieve.toml`` of a clean-clone
-CI run on 2026-12-24 (commit 49da5a7, the long decks under ``option bypass=1``), unless its row
+CI run on 2026-12-24 (commit adaeaac, the long decks under ``option bypass=1``), unless its row
 says otherwise. The integrator core
 (chopper, DAC, OTA and the feedback capacitors) is simulated from its extracted layout, and the
 bias network, the comparator and the clock generator from their schematics, with the sequencer in

@@ -29,7 +29,7 @@ Every device is a 1.8 V device of SKY130, at a supply of 1.62 V to 1.98 V and -4
 
 ## Results
 
-The figures below come from the whole `signoff run` of `signoff/iron_sieve.toml` and `signoff/sieve_core.toml` inside a clean-clone `.ci/run` on this machine, on 2026-12-24, on commit 49da5a7, with the long decks under `option bypass=1`. An earlier run on 911f7c9 and later runs on 0e62fd1 and 13850f7 gave the same figures for every judged row. The integrator core (`sieve_core`: chopper, DAC, OTA and the feedback capacitors) is simulated from its extracted layout in every row, and the bias network, the comparator and the clock generator from their schematics, with the sequencer in Icarus through d_cosim where it acts. Rows marked model come from the Python model, whose parameters are taken at each corner from block benches of the same netlists in the same run. The datasheet (iron-sieve sine-wave analyzer, in `doc/`) holds the same results with the model's parameters and the main curves.
+The figures below come from the whole `signoff run` of `signoff/iron_sieve.toml` and `signoff/sieve_core.toml` inside a clean-clone `.ci/run` on this machine, on 2026-12-24, on commit adaeaac, with the long decks under `option bypass=1`. Runs on 911f7c9, 49da5a7, 0e62fd1 and 13850f7, before the tone generator, gave the same figures for every row they shared. The integrator core (`sieve_core`: chopper, DAC, OTA and the feedback capacitors) is simulated from its extracted layout in every row, and the bias network, the comparator and the clock generator from their schematics, with the sequencer in Icarus through d_cosim where it acts. Rows marked model come from the Python model, whose parameters are taken at each corner from block benches of the same netlists in the same run. The datasheet (iron-sieve sine-wave analyzer, in `doc/`) holds the same results with the model's parameters and the main curves.
 
 ### Single configuration
 
@@ -88,21 +88,21 @@ The figures below come from the whole `signoff run` of `signoff/iron_sieve.toml`
 
 ### Tone generator
 
-The on-chip tone generator `sieve_tone` (a string of 394 identical res_high_po units, binary tap trees, code latches transparent in phi2 and two unity-gain buffers) sits beside the analyzer and is driven by the sequencer from the same clock. Its figures below are schematic, from `signoff sim` of its benches in this session (tt and ss_hot of `tone_generator`, `tone_taps` at 20 seeds, `tone_buffer_loop` at every corner) and from plain ngspice runs of the same `tone_generator` deck at ss_cold and ff_cold; the CI run's figures follow in the run-times paragraph below.
+The on-chip tone generator `sieve_tone` (a string of 394 identical res_high_po units, binary tap trees, code latches transparent in phi2 and two unity-gain buffers) sits beside the analyzer and is driven by the sequencer from the same clock, with its loopback setting on. Its own figures are schematic, from the same CI run; the loopback runs the analyzer with its core extracted on the generator's schematic.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist |
 |---|---|---|---|---|---|---|
-| Amplitude of the 144 samples against 0.5 Vref (`tone_generator`) | within 0.5% | -0.024% | 0.072% | -0.01% | -0.05% | schematic |
+| Amplitude of the 144 samples against 0.5 Vref (`tone_generator`) | within 0.5% | -0.024% | 0.072% | -0.014% | -0.054% | schematic |
 | Worst of harmonics 2 to 7 (`tone_generator`) | at most -60 dBc (goal -70) | -75.2 dBc | -74.9 dBc | -74.4 dBc | -75.4 dBc | schematic |
-| Worst of harmonics 2 to 7 over 20 seeds (`tone_taps`) | at most -60 dBc | -65.4 dBc | | | | schematic, tap operating points |
-| Settling margin before phi1 ends, 0.1% of A (`tone_generator`) | at least 0 ns | 125.5 ns | 93.4 ns | 163 ns | 170 ns | schematic |
+| Worst of harmonics 2 to 7 over 20 seeds (`tone_taps`) | at most -60 dBc | -77.8 to -65.4 dBc | | | | schematic, tap operating points |
+| Settling margin before phi1 ends, 0.1% of A (`tone_generator`) | at least 0 ns | 125.5 ns | 93.4 ns | 162.5 ns | 168.5 ns | schematic |
 | Buffer phase margin with its load (`tone_buffer_loop`) | at least 60 degrees | 88.3 | 93.6 | 89.1 | 84.9 | schematic |
-| Generator supply current, on (`tone_generator`) | at most 30 uA at tt | 26.7 uA | 25.6 uA | 25.7 uA | 28.1 uA | schematic |
+| Generator supply current, on (`tone_generator`) | at most 30 uA at tt | 26.7 uA | 25.6 uA | 25.7 uA | 28.2 uA | schematic |
 | Supply and reference current, ENT low (`tone_generator`) | below 1 uA | 0.012 uA | 0.025 uA | 0.010 uA | 0.013 uA | schematic |
 | Loopback on transistors, fundamental against the designed 0.4999 Vref, M = 2 (`loopback`) | within 5% | 1.88% (0.006% without the boundary residues) | | | | core extracted, generator schematic |
-| Loopback, worst of H2 to H4 read at M = 512 (`tone_generator`) | at most -50 dBc | -67.7 dBc | -70.9 dBc | | | model with the corner's levels |
+| Loopback, worst of H2 to H4 read at M = 512 (`tone_generator`) | at most -50 dBc | -67.7 dBc | -70.9 dBc | -69.9 dBc | -70.9 dBc | model with the corner's levels |
 
-The run of `signoff/iron_sieve.toml` ended in SIGNOFF OPEN with one open item, the step per bit, which misses its limit at every corner and stands in `signoff/pending` after three attempts, whose records the row carries as out of reach. The five planted faults (the DAC switches on D alone, the stored signatures left out of reset, the pmos cascode-gate pair with its source on the rail, the two counters' words swapped in the cross-check's second window, and the overload flags not cleared by an accepted start) were each caught. The overload flag was set at 0.9 Vref on transistors in the run recorded in `doc/overload.rst` (`make overload_09`). `signoff/sieve_core.toml` ended in SIGNOFF PASS: the drawn core is 325 um by 86 um and passes DRC, LVS and extraction. 
+The run of `signoff/iron_sieve.toml` ended in SIGNOFF OPEN with one open item, the step per bit, which misses its limit at every corner and stands in `signoff/pending` after three attempts, whose records the row carries as out of reach. The six planted faults (the DAC switches on D alone, the stored signatures left out of reset, the pmos cascode-gate pair with its source on the rail, the two counters' words swapped in the cross-check's second window, the overload flags not cleared by an accepted start, and the tone string's taps of levels +3 and -3 crossed) were each caught. The overload flag was set at 0.9 Vref on transistors in the run recorded in `doc/overload.rst` (`make overload_09`). `signoff/sieve_core.toml` ended in SIGNOFF PASS: the drawn core is 325 um by 86 um and passes DRC, LVS and extraction. 
 The tone at ss_hot reads 0.30% (I21 = -68) in this run, where the previous release's README gave -1.10% (I21 = -64), and its residue-corrected error moved from 0.044% to 0.049%. The decks now read the signatures by readout address after done, and the co-simulation's bridges change at other moments, so the transistor run takes other timepoints. A state within a fraction of a count of the comparator's threshold at a window boundary then falls the other way, which moves a signature by whole counts while the corrected figure stays put. The model agreement reads 0 counts at every corner in both runs.
 
 The sequencer goes through the stock OpenROAD flow for sky130hd in the bench `sequencer_flow`, from synthesis to a routed and filled layout with its GDS. The flow repairs timing at a slow and a fast Liberty view of the kit together, and the slack is read afterwards from the final layout with the flow's one OpenRCX extraction at both views and a 5% derate on early and late delays. The kit has no view at 125 C or 1.98 V, so `sky130_fd_sc_hd__ss_100C_1v60` and `sky130_fd_sc_hd__ff_n40C_1v95` stand in. Violations add the detailed router's remaining errors, the nets that break the antenna rule and the markers of the flow's KLayout DRC. The flow's LVS step is not run. The clock is the 868.06 ns period of CLK, and every register takes its falling edge. Inputs and outputs are given 20% of the period, counted from the mean arrival of the clock tree, with a minimum of 0 ns, and the hold slack includes the removal check of rst_n.
@@ -155,48 +155,53 @@ The project needs ngspice 45 with XSPICE and its Icarus co-simulation (`ivlng`),
 
 ## Run times
 
-Each bench's own CPU time in the clean-clone CI run of commit 49da5a7 on 2026-12-24, read from the run folders as `make bench_times` reads them: a deck's ngspice `rusage time` (its analyses) and a command bench's printed CPU time of itself and every simulator it waited for. The long decks run with `option bypass=1`. The sequencer's two Icarus benches printed no CPU time in that run and are left out (about 1.5 CPU-minutes together); they print it through `numerics/timed.py` from the next commit on, so `make bench_times` reads a whole run, and so are the checks that `signoff` makes itself (the core's extraction, LVS and DRC) and the planted faults.
+Each bench's own CPU time in the clean-clone CI run of commit adaeaac on 2026-12-24, read from the run folders by `make bench_times`: a deck's ngspice `rusage time` (its analyses) and a command bench's printed CPU time of itself and every simulator it waited for. The long decks run with `option bypass=1`; the generator's deck runs without it and with a 5 ns step limit, so the 0.4 mV band of its settling row is resolved. The checks that `signoff` makes itself (the core's extraction, LVS and DRC) and the planted faults are not in the table.
 
 | Bench | Runs (CPU seconds) | CPU-minutes |
 |---|---|---|
-| tone (block benches, then 594 clocks) | tt 541, ss_hot 520, ss_cold 566, ff_cold 575 | 36.7 |
-| zero (594 clocks) | tt 485, ss_hot 459, ss_cold 524, ff_cold 519 | 33.1 |
-| dual_tone (parallel, two modulators) | ss_hot 604, ss_cold 675, ff_cold 699 | 33.0 |
-| dual_crosscheck (594 clocks, two modulators) | tt 1322 | 22.0 |
-| agree_225 (block benches, then 594 clocks) | tt 529, ff_cold 581 | 18.5 |
-| sequencer_flow (two threads) | 921 | 15.4 |
-| dual_zero (parallel, two modulators) | ff_cold 682 | 11.4 |
-| dual_gain (20 seeds) | 27 to 33 a seed | 10.0 |
-| offset_mc (20 seeds) | 21 to 25 a seed | 7.4 |
-| settle_dual | tt 99, ss_hot 95, ss_cold 102, ff_cold 107 | 6.7 |
-| hd3 (block benches, swing bench, model and overload study) | tt 88, ss_hot 87, ss_cold 90, ff_cold 102 | 6.1 |
-| dac_step | tt 69, ss_hot 69, ss_cold 70, ff_cold 73 | 4.7 |
-| ota_loop_dual | tt 44, ss_hot 27, ss_cold 79, ff_cold 86 | 3.9 |
-| clockgen_dual | tt 43, ss_hot 43, ss_cold 39, ff_cold 42 | 2.8 |
-| dual_power | tt 154 | 2.6 |
-| startup | tt 23, ss_hot 20, ss_cold 24, ff_cold 34 | 1.7 |
-| comparator | tt 22, ss_hot 23, ss_cold 20, ff_cold 21 | 1.4 |
-| settle | ss_hot 74 | 1.2 |
-| clockgen | tt 16, ss_hot 18, ss_cold 17, ff_cold 18 | 1.2 |
-| ota_loop | tt 29, ss_hot 9, ss_cold 16, ff_cold 16 | 1.2 |
-| power | tt 47 | 0.8 |
-| all benches in the table | | 221.7 |
+| tone_generator (170 clocks of the generator alone, then the block benches and the model's loopback reading) | tt 609, ss_hot 621, ss_cold 608, ff_cold 612 | 40.8 |
+| tone (block benches, then 594 clocks) | tt 559, ss_hot 531, ss_cold 599, ff_cold 597 | 38.1 |
+| zero (594 clocks) | tt 522, ss_hot 482, ss_cold 555, ff_cold 556 | 35.3 |
+| dual_tone (parallel, two modulators) | ss_hot 636, ss_cold 741, ff_cold 729 | 35.1 |
+| loopback (594 clocks, the analyzer and the generator) | tt 1559 | 26.0 |
+| dual_crosscheck (594 clocks, two modulators) | tt 1271 | 21.2 |
+| agree_225 (block benches, then 594 clocks) | tt 588, ff_cold 630 | 20.3 |
+| sequencer_flow (two threads) | 970 | 16.2 |
+| dual_zero (parallel, two modulators) | ff_cold 713 | 11.9 |
+| dual_gain (20 seeds) | 28 to 38 a seed | 10.7 |
+| offset_mc (20 seeds) | 21 to 23 a seed | 7.3 |
+| settle_dual | tt 109, ss_hot 104, ss_cold 114, ff_cold 112 | 7.3 |
+| hd3 (block benches, swing bench, model and overload study) | tt 95, ss_hot 94, ss_cold 98, ff_cold 112 | 6.7 |
+| dac_step | tt 81, ss_hot 79, ss_cold 80, ff_cold 81 | 5.3 |
+| ota_loop_dual | tt 48, ss_hot 28, ss_cold 78, ff_cold 84 | 4.0 |
+| clockgen_dual | tt 48, ss_hot 45, ss_cold 43, ff_cold 44 | 3.0 |
+| dual_power | tt 164 | 2.7 |
+| startup | tt 24, ss_hot 22, ss_cold 25, ff_cold 37 | 1.8 |
+| comparator | tt 23, ss_hot 23, ss_cold 26, ff_cold 23 | 1.6 |
+| settle | ss_hot 83 | 1.4 |
+| ota_loop | tt 33, ss_hot 10, ss_cold 18, ff_cold 18 | 1.3 |
+| clockgen | tt 17, ss_hot 19, ss_cold 19, ff_cold 21 | 1.3 |
+| sequencer (2,284 checks) | 66 | 1.1 |
+| power | tt 51 | 0.9 |
+| tone_buffer_loop | about 1 a corner | 0.1 |
+| sequencer_reset | 3 | 0.1 |
+| tone_taps (20 seeds, operating points) | under 1 a seed | 0.0 |
+| all benches in the table | | 301.3 |
 
-That whole `.ci/run`, in a clean clone with an empty HOME and timed with `time`, took 49 min 19 s of wall time and 235.5 CPU-minutes (user 233 min 25 s and system 2 min 6 s) on this session's machine, and exited 0: SIGNOFF OPEN for `signoff/iron_sieve.toml` with the open item of `signoff/pending` alone, all five planted faults caught, and SIGNOFF PASS for `signoff/sieve_core.toml`. Two earlier clean-clone runs that day (911f7c9, 50 min 1 s and 257.0 CPU-minutes, and b6d1be0) exited 1, because the planted fault `pmos_cascode_gate_on_rail` stopped `hd3` before it printed its figures (design notes, Overload study inside the hd3 bench). After 49da5a7 the overload flags were folded into the loop that writes their words, with the same logic; on that netlist the flow's detailed router did not finish inside the bench's 20 minutes, and the clean-clone run on d65254a exited 1 (Design notes, Detailed routing of the sequencer with the flags in the word loop). The flags went back to their own loop, so the sequencer is again that of 49da5a7, and the flow bench's time-out became 30 minutes.
+That whole `.ci/run`, in a clean clone beside `../shared` with an empty HOME and timed with `time`, took 66 min 51 s of wall time and 315.6 CPU-minutes (user 312 min 52 s and system 2 min 43 s) on this session's machine, and exited 0 (status captured): 426 tests passed, SIGNOFF OPEN for `signoff/iron_sieve.toml` with the one open item of `signoff/pending` (71 of 72 spec items passed, both goals met), all six planted faults caught, and SIGNOFF PASS for `signoff/sieve_core.toml`. The loopback deck ran last of the benches and set the wall time: it started about 33 minutes into the run and took 26 CPU-minutes, most of them alone on the machine. An earlier start of the same run on 049465b was stopped after a minute, to take a shared helper into the tone string's script before the run that counts.
 
-Two later clean-clone `.ci/run`s of the same kind that day on the same machine, with the same decks and settings, ran slower: on 0e62fd1, 59 min 13 s of wall time and 287.3 CPU-minutes (user 284 min 33 s and system 2 min 47 s), and on 13850f7, whose product files are those of 0e62fd1, 70 min 3 s and 357.0 CPU-minutes (user 353 min 22 s and system 3 min 39 s). The run on 13850f7 exited 0 (status captured), and the log of the run on 0e62fd1 holds no SIGNOFF FAIL or make error line, so it exits 0 by the script's last lines. Each ended in SIGNOFF OPEN for `signoff/iron_sieve.toml` with the two open items of `signoff/pending` (62 of 63 spec items passed), 5 of 5 planted faults caught, SIGNOFF PASS for `signoff/sieve_core.toml` and 395 tests passed, and every judged row read the value in the tables above. Against the run on 49da5a7 the long decks took 191.4 and then 237.4 CPU-minutes for 154.7 (1.24 and 1.53 times), the flow 1112 s and 1322 s for 921 s, and the whole run 1.22 and 1.52 times, so the host, not the work, changed; the table and the budget stay those of 49da5a7, and the runs compare only as these ratios.
+The analyzer's own benches ran at about the speed of the clean-clone run on 49da5a7 (the six long decks of that run took 161.9 CPU-minutes here against 154.7 there, 1.05 times), so the comparison with that run is of the work. The tone generator added 67.0 CPU-minutes of benches (the generator's four corners 40.8, the loopback 26.0 and the rest 0.2) and the sequencer's bench a few seconds; the whole run grew from 235.5 to 315.6 CPU-minutes, 1.34 times.
 
 ### Budget
 
 | Item | CPU-minutes |
 |---|---|
-| Previous release, clean-clone CI (06bae9d, another machine) | 215 |
-| This run, clean-clone CI (49da5a7, this machine) | 235.5 |
-| of which the six long decks, with bypass | 154.7 |
-| the same decks as built on this machine, at the measured 0.72 | about 215 |
-| saving of bypass on this machine | about 60 |
-| loopback of the tone generator, one tone deck at one corner (four corners) | about 9 (37) |
-| three more blocks extracted, 7% to 14% of the long decks in all (8% to 15% each) | 11 to 22 (40 to 81) |
-| projection | about 256 to 295 (up to 354) |
+| Clean-clone CI before the generator (49da5a7, this machine) | 235.5 |
+| This run, clean-clone CI (adaeaac, this machine) | 315.6 |
+| of which the six long decks of the analyzer, with bypass | 161.9 |
+| the generator's benches at four corners | 40.8 |
+| the loopback deck at tt | 26.0 |
+| three more blocks extracted, 7% to 14% of the long decks and the loopback (8% to 15% each) | 13 to 26 (45 to 85) |
+| projection after the drawn blocks | about 329 to 342 (up to 401) |
 
-The two releases' figures do not compare directly. The previous release's table gave wall time under an eight-way load on another machine (157.8 minutes summed over the six long decks, against 154.7 CPU-minutes here with bypass), and this session's own runs as built, made six at a time beside each other, took 858 s to 2181 s of CPU time a deck and corner, more than either. The rest of this run also grew: the sequencer's testbench now makes 2,026 checks where it made 396, which lengthens its bench, its test and the planted faults that run it (404 s for the five faults against 132 s), and `hd3` runs the swing bench and the overload study. Measured side by side in one session, bypass took the long decks to 0.72 of their CPU time (0.62 to 0.83 by deck and corner), and it was the only setting that held every residue-corrected figure at every corner (Design notes, Run time of the long benches). The aim of two thirds a long deck was reached by 3 of the 14 runs, and the aims of CI were missed: 235.5 CPU-minutes against 170 (and over the ceiling of about 200), and 49 minutes of wall time against about 30, of which the long dual benches, which `signoff run` starts about 20 minutes in, take the last 25. On a machine of two cores at this speed the run would take about 118 minutes, at the edge of the 120 that CI is given, and at the speed of the later runs (287.3 and 357.0 CPU-minutes) at least 144 and 179 minutes, past it. The projection passes 200 CPU-minutes in every case. The next lever that the profile points to is the count of timepoints at the clock edges, which `xtrtol` 2 cuts by a quarter (0.74 of the CPU time alone, 0.69 with bypass, over the 14 runs) but which fails at ss_cold until the comparator's regeneration is held to a fine step; it is named in the design notes and was not tried.
+The aim of CI is missed. The run took 315.6 CPU-minutes against the ceiling of about 200, and 67 minutes of wall time against about 30. On a machine of two cores at this speed it would take about 158 minutes, past the 120 that CI is given, so such a machine would refuse it. Bypass is already taken in every long deck, and no transient setting measured here brings the long decks under the ceiling (Design notes, Run time of the long benches); the same holds with the generator's decks added. The generator's own deck is the next largest item: 170 clocks of 237 MOSFETs and 394 resistors at a 5 ns step limit, and the block benches that the model's loopback reading needs at each corner. Those block benches repeat what `hd3` already simulates at the same corner, so a bench that served both from one set of block runs would save less than the whole of `hd3` (6.7 CPU-minutes); this was not done. Fewer settling clocks before the period that is read, and bypass with a check that the settling row holds, are the other levers, and neither was tried.
