@@ -29,7 +29,7 @@ Every device is a 1.8 V device of SKY130, at a supply of 1.62 V to 1.98 V and -4
 
 ## Results
 
-The figures below come from the whole `signoff run` of `signoff/iron_sieve.toml` and `signoff/sieve_core.toml` inside a clean-clone `.ci/run` on this machine, on 2026-12-24, on commit adaeaac, with the long decks under `option bypass=1`. Runs on 911f7c9, 49da5a7, 0e62fd1 and 13850f7, before the tone generator, gave the same figures for every row they shared. The integrator core (`sieve_core`: chopper, DAC, OTA and the feedback capacitors) is simulated from its extracted layout in every row, and the bias network, the comparator and the clock generator from their schematics, with the sequencer in Icarus through d_cosim where it acts. Rows marked model come from the Python model, whose parameters are taken at each corner from block benches of the same netlists in the same run. The datasheet (iron-sieve sine-wave analyzer, in `doc/`) holds the same results with the model's parameters and the main curves.
+The figures below come from the whole `signoff run` of `signoff/iron_sieve.toml` and `signoff/sieve_core.toml` inside a clean-clone `.ci/run` on this machine, on 2026-12-24, on commit adaeaac, with the long decks under `option bypass=1`. The runs on 911f7c9, 49da5a7, 0e62fd1 and 13850f7, before the tone generator, gave the same figures for every judged row; of this run's figures, the rows of the single configuration's tone, 225 degree tone, zero, OTA margin, settling, start-up, power, third harmonic, model agreement and sequencer, and the dual settling, were compared with those runs and read the same, and the others were not compared one by one. The integrator core (`sieve_core`: chopper, DAC, OTA and the feedback capacitors) is simulated from its extracted layout in every row, and the bias network, the comparator and the clock generator from their schematics, with the sequencer in Icarus through d_cosim where it acts. Rows marked model come from the Python model, whose parameters are taken at each corner from block benches of the same netlists in the same run. The datasheet (iron-sieve sine-wave analyzer, in `doc/`) holds the same results with the model's parameters and the main curves.
 
 ### Single configuration
 
