@@ -1,5 +1,5 @@
 tone_generator: sieve_tone over one period into its load and the analyzer's sampling network
-* the analyzer input tone of the shared sources is not used here
+* the analyzer input comes from the generator alone, so the bench tone is not included
 .include $ROOT/benches/include/analyzer_sources.spice
 
 * generator on its own supply, so its current is read alone

@@ -433,17 +433,19 @@ quiet half clocks is a lesser lever: 50 ns for 20 ns took the 52 us copy from 0.
 Tone generator
 --------------
 
-Three faults were met while the generator was built, all on the schematic.
+Three faults were met while the generator was built, all on the schematic. Figures without another source are from the clean-clone CI run on adaeaac, schematic.
 
 * A string of 0.35 um by 1 um units met the rounding targets, but the kit's mismatch of so short
   and narrow a unit (head and body drawn apart for each unit) put the worst of 20 seeds near
-  -54 dBc, against the -60 dBc of the seeds row. ``sizing/tone_string.py`` draws the kit's
+  -54 dBc (the kit's mismatch figures drawn in ``sizing/tone_string.py``, not simulated), against the
+  -60 dBc of the seeds row. ``sizing/tone_string.py`` draws the kit's
   figures for 200 sets of 20 seeds, and units of 1.41 um by 6 um read -66.9 dBc on the median
   set's worst seed. The bench ``tone_taps`` then read -65.4 dBc on its worst of 20 at tt.
 * The output buffer with a 7 um output sink did not recover from the sampling kick (about
-  6 mV) inside 300 ns at 0.65 V, where the 100 kOhm load takes 2 uA from the output device.
+  6 mV) inside 300 ns at 0.65 V (transients of the buffer alone while it was sized, schematic,
+  not kept as a bench), where the 100 kOhm load takes 2 uA from the output device.
   The sink is 8 um, which brings the kick inside phi1 at every corner (329.5 ns after phi1
-  starts at ss_hot, from the ``tone_generator`` run) and costs 13.3 uA a buffer at tt against
+  starts at ss_hot, bench ``tone_generator``) and costs 13.3 uA a buffer at tt (bench ``tone_buffer_loop``) against
   the 12 uA first planned. The generator stays at 26.7 uA against its 30 uA.
 * The bench ``tone_generator`` loads the generator with the sampling network's schematic. With
   the core extracted, the netlist that the sign-off supplies holds no ``sieve_chopper``
