@@ -10,6 +10,7 @@ import numpy
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from model import tone_levels  # noqa: E402
 from model.tone_levels import level_of_phase  # noqa: E402
 
 CELL = ROOT / "cells" / "sieve_tone_string.spice"
@@ -72,16 +73,9 @@ def samples(units):
 
 
 def figures(values):
-    """Amplitude error against 0.5 Vref in percent, and harmonics 2 to 7 in dBc."""
-    values = numpy.asarray(values, dtype=float)
-    if values.shape != (SAMPLES,) or not numpy.all(numpy.isfinite(values)):
-        raise ValueError(f"{values.size} samples, not one period of {SAMPLES}")
-    spectrum = 2.0 * numpy.abs(numpy.fft.rfft(values)) / SAMPLES
-    fundamental = spectrum[1]
-    if not fundamental > 0:
-        raise ValueError("the samples carry no fundamental")
-    harmonics = {k: 20.0 * math.log10(max(spectrum[k], 1e-30) / fundamental) for k in HARMONICS}
-    return 100.0 * (fundamental / AMPLITUDE_VREF - 1.0), harmonics
+    """Amplitude error against 0.5 Vref in percent, and harmonics 2 to 7 in dBc, of values in Vref."""
+    result = tone_levels.level_figures(values, vref=1.0)
+    return result["amplitude_error_pct"], {k: result[f"h{k}_dbc"] for k in HARMONICS}
 
 
 def search(low, high):
