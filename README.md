@@ -190,6 +190,8 @@ Each bench's own CPU time in the clean-clone CI run of commit adaeaac on 2026-12
 
 That whole `.ci/run`, in a clean clone beside `../shared` with an empty HOME and timed with `time`, took 66 min 51 s of wall time and 315.6 CPU-minutes (user 312 min 52 s and system 2 min 43 s) on this session's machine, and exited 0 (status captured): 426 tests passed, SIGNOFF OPEN for `signoff/iron_sieve.toml` with the one open item of `signoff/pending` (71 of 72 spec items passed, both goals met), all six planted faults caught, and SIGNOFF PASS for `signoff/sieve_core.toml`. The loopback deck ran last of the benches and set the wall time: it started about 33 minutes into the run and took 26 CPU-minutes, most of them alone on the machine. An earlier start of the same run on 049465b was stopped after a minute, to take a shared helper into the tone string's script before the run that counts.
 
+A second clean-clone `.ci/run` of the same kind, on ee30318 (which differs from adaeaac in a comment of the generator's deck, the design notes and the tone string script's arithmetic, now taken from the model, with the same printed figures and the same netlist), took 51 min 32 s of wall time and 264.5 CPU-minutes (user 262 min 17 s and system 2 min 11 s), and exited 0 (status captured): 426 tests passed, SIGNOFF OPEN for `signoff/iron_sieve.toml` with the same one open item (71 of 72 spec items, goals 2 of 2, faults 6 of 6) and SIGNOFF PASS for `signoff/sieve_core.toml`. The tone generator's rows read the values above. Its benches took 254.0 CPU-minutes in all (the generator 30.0, the loopback 16.8, the tone 41.9, the zero 39.1); the host's speed moved between the two runs by bench (the loopback 0.65 times, the tone 1.10 times), so the two compare only as these ratios. Both runs are over the ceiling of about 200 CPU-minutes, and on two cores this one would take about 132 minutes, past 120.
+
 The analyzer's own benches ran at about the speed of the clean-clone run on 49da5a7 (the six long decks of that run took 161.9 CPU-minutes here against 154.7 there, 1.05 times), so the comparison with that run is of the work. The tone generator added 67.0 CPU-minutes of benches (the generator's four corners 40.8, the loopback 26.0 and the rest 0.2) and the sequencer's bench a few seconds; the whole run grew from 235.5 to 315.6 CPU-minutes, 1.34 times.
 
 ### Budget
