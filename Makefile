@@ -2,7 +2,9 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-LAYOUT := build/gds/sieve_core.gds
+LAYOUT_HELPERS := layout/layers.py layout/transistors.py layout/capacitors.py
+LAYOUT := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/sieve_*.py))
+LAYOUT_PLOTS := $(patsubst build/gds/%.gds,doc/plots/%_layout.png,$(LAYOUT))
 
 all: tables rtl layout
 
@@ -14,18 +16,21 @@ rtl:
 
 layout: $(LAYOUT)
 
-$(LAYOUT): $(filter-out layout/plot.py,$(wildcard layout/*.py))
-	$(PYTHON) layout/sieve_core.py $@
+build/gds/%.gds: layout/%.py $(LAYOUT_HELPERS)
+	$(PYTHON) $< $@
 
-plots: doc/plots/sieve_core_layout.png
+# the clock generator's script takes its devices and connections from the schematic
+build/gds/sieve_clockgen.gds: cells/sieve_clockgen.spice
+
+plots: $(LAYOUT_PLOTS)
 	signoff sim signoff/iron_sieve.toml hd3 --corner tt --out build/plots/hd3
 	signoff sim signoff/iron_sieve.toml ota_loop --corner tt --out build/plots/ota_loop
 	$(PYTHON) model/plots.py build/plots/hd3/spec/hd3/tt/command.log build/plots/ota_loop/spec/ota_loop/tt doc/plots
 	signoff sim signoff/iron_sieve.toml tone_generator --corner tt --out build/plots/tone_generator
 	$(PYTHON) model/tone_plot.py build/plots/tone_generator/spec/tone_generator/tt 1.8 doc/plots/tone_generator.png
 
-doc/plots/sieve_core_layout.png: $(LAYOUT) layout/plot.py
-	$(PYTHON) layout/plot.py $< $@
+doc/plots/%_layout.png: build/gds/%.gds layout/plot.py
+	$(PYTHON) layout/plot.py --cell $* $< $@
 
 crossings: all
 	$(PYTHON) crossings/run.py
@@ -47,9 +52,9 @@ tone: all
 overload_09: all
 	signoff sim overload/overload.toml overload_09 --corner tt --out build/overload_09
 
-# the long decks with and without the transient settings, at every corner they run
+# the long decks with and without the transient settings, at every corner they run (CORNERS=tt for one)
 numerics: all
-	$(PYTHON) numerics/run.py --jobs $(or $(JOBS),4)
+	$(PYTHON) numerics/run.py --jobs $(or $(JOBS),4) $(if $(CORNERS),--corners $(CORNERS))
 
 # each bench's own CPU time from the last whole run of the single configuration
 bench_times:

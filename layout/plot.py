@@ -1,4 +1,4 @@
-"""A small picture of the drawn core from its GDS, for the datasheet."""
+"""A small picture of a drawn block from its GDS, for the datasheet."""
 
 import argparse
 import sys

@@ -170,6 +170,29 @@ def tap_row(cell, in_nwell, x0, x1, y, rail=True):
         rect(cell, MET1, low - 0.06, y + 0.035, high + 0.06, y + 0.295)
 
 
+def gate_lane(cell, ptype, gates, w, l, level, lane, rows):
+    """A gate bar at its level beyond the channel, nfets below and pfets above, and its lane's stub.
+
+    Poly contacts keep 0.235 from p diffusion (licon.9 with psdm.5a).
+    """
+    if ptype:
+        height = rows["p"] + rows["wp"] + 0.35 + level * 0.4
+        gate_bar(cell, gates, l, rows["p"] + w, height, lane)
+    else:
+        height = rows["n"] - 0.3 - level * 0.4
+        gate_bar(cell, gates, l, rows["n"], height, lane)
+    stub(cell, lane, 0, height + 0.145)
+
+
+def close_rail(cell, start, x, rows, bulk):
+    """The bulk lane that ends a group of devices at x, and the tap rail (in its n-well for VDDA) under the group."""
+    stub(cell, x, 0, rows["rail"] + 0.2)
+    tap_row(cell, bulk == "VDDA", start - 0.3, x + 0.3, rows["rail"])
+    if bulk == "VDDA":
+        rect(cell, NWELL, start - 0.5, rows["y"] - BAR_OFFSET - 0.4, x + 0.5, rows["rail"] + 0.51)
+    return (bulk, x)
+
+
 def gate_sides(devices):
     gaps = [gap for gap, device in enumerate(devices) if device is not None]
     middle = (len(devices) - 1) / 2
@@ -202,17 +225,9 @@ def strip(cell, x, columns, nfets, pfets, rows):
             for level, gap in enumerate(gaps):
                 name, net = devices[gap]
                 w, l = DEVICES[name][1:3]
-                gates = [centres[gap] + LANE / 2]
                 step = (skip[side] + level + 1) * LANE
                 lane = centres[0] - step if side == 0 else centres[-1] + step
-                # poly contacts keep 0.235 from p diffusion (licon.9 with psdm.5a)
-                if ptype:
-                    height = rows["p"] + rows["wp"] + 0.35 + level * 0.4
-                    gate_bar(cell, gates, l, rows["p"] + w, height, lane)
-                else:
-                    height = rows["n"] - 0.3 - level * 0.4
-                    gate_bar(cell, gates, l, rows["n"], height, lane)
-                stub(cell, lane, 0, height + 0.145)
+                gate_lane(cell, ptype, [centres[gap] + LANE / 2], w, l, level, lane, rows)
                 pins.append((net, lane))
 
     # columns
@@ -487,13 +502,7 @@ def amplifier(name="sieve_amplifier"):
             pins += found
             vias += placed
         x += LANE
-        stub(cell, x, 0, rows["rail"] + 0.2)
-        pins.append((bulk, x))
-
-        # rail
-        tap_row(cell, bulk == "VDDA", start - 0.3, x + 0.3, rows["rail"])
-        if bulk == "VDDA":
-            rect(cell, NWELL, start - 0.5, rows["y"] - BAR_OFFSET - 0.4, x + 0.5, rows["rail"] + 0.51)
+        pins.append(close_rail(cell, start, x, rows, bulk))
         x += 2 * LANE
 
     # straps
