@@ -38,11 +38,4 @@ XM15 VBCM VCP BCSRC VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=
 XM16 VBCM VCN CREF VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM17 CREF VBCM VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* estimated wire load
-CWBN VBN VSSA 20f
-CWCN VCN VSSA 20f
-CWBP VBP VSSA 20f
-CWCP VCP VSSA 20f
-CWBC VBCM VSSA 20f
-
 .ends

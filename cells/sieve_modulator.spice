@@ -10,6 +10,8 @@ xclockgen VDDA VSSA CLK CHOP D DB P1 P1B P1D P1DB P2 P2B P2D P2DB STROBE CP CPB
 + DP2 DP2B DBP2 DBP2B sieve_clockgen
 
 * estimated wire loads between blocks
+* Each block is drawn and extracted on its own, so the wiring between them stays an estimate
+* until the blocks of a modulator are placed together.
 cwp1 P1 VSSA 20f
 cwp1b P1B VSSA 20f
 cwp1d P1D VSSA 20f

@@ -10,7 +10,17 @@ from model import blocks, loopback, parameters, tone_levels  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "tone_generator.sp"
+IDLE_DECK = ROOT / "benches" / "tone_generator_idle.sp"
 CURRENTS = ("i_on_ua", "iref_on_ua", "i_off_ua")
+
+
+def generator_deck(path, header, netlist):
+    """The deck with its load's chopper schematic, which an extracted core does not hold as a subcircuit."""
+    text = blocks.deck(path.read_text(), header, netlist)
+    if ".subckt sieve_chopper " not in pathlib.Path(netlist).read_text().lower():
+        title, _, body = text.partition("\n")
+        text = f"{title}\n.include {ROOT / 'cells' / 'sieve_chopper.spice'}\n{body}"
+    return text
 
 
 def main():
@@ -18,14 +28,13 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    # The load is the chopper's schematic, which an extracted core does not hold as a subcircuit.
-    text = blocks.deck(DECK.read_text(), header, netlist)
-    if ".subckt sieve_chopper " not in pathlib.Path(netlist).read_text().lower():
-        title, _, body = text.partition("\n")
-        text = f"{title}\n.include {ROOT / 'cells' / 'sieve_chopper.spice'}\n{body}"
-    log = blocks.simulate("tone_generator", text, folder, timeout=1800)
+    # The idle run is a process of its own: a second transient after the first one, in the same
+    # process and co-simulation, once stalled past the time-out at tt with every block extracted.
+    log = blocks.simulate("tone_generator", generator_deck(DECK, header, netlist), folder, timeout=1800)
+    idle_log = blocks.simulate("tone_generator_idle", generator_deck(IDLE_DECK, header, netlist), folder,
+                               timeout=900)
     for name in CURRENTS:
-        print(f"{name} = {blocks.read_figure(log, name):.4f}")
+        print(f"{name} = {blocks.read_figure(idle_log if name == 'i_off_ua' else log, name):.4f}")
 
     wave = tone_levels.read_wave(folder / "tone_wave.txt")
     samples = tone_levels.sampled(wave, vdd)

@@ -174,8 +174,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--variants", default="as_built,both,bypass,xtrtol")
+    parser.add_argument("--corners", help="only these corners, comma-separated")
     parser.add_argument("--table", action="store_true", help="print the table of the runs already made")
     args = parser.parse_args(argv)
+    corners = set(args.corners.split(",")) if args.corners else None
+    known = {corner for _, names in DECKS for corner in names}
+    if corners and corners - known:
+        parser.error(f"corners must be among {', '.join(sorted(known))}")
     variants = args.variants.split(",")
     unknown = [name for name in variants if name not in VARIANTS]
     if unknown or "as_built" not in variants:
@@ -190,7 +195,8 @@ def main(argv=None):
         primary = [name for name in order if name in ("as_built", "both")]
         secondary = [name for name in order if name not in primary]
         jobs = [(variant, bench, corner) for group in (primary, secondary)
-                for bench, corners in DECKS for corner in corners for variant in group]
+                for bench, names in DECKS for corner in names for variant in group
+                if corners is None or corner in corners]
         with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
             for result in pool.map(lambda job: simulate(*job), jobs):
                 print(f"{result['variant']} {result['bench']} {result['corner']}: {result['cpu_s']:.0f} s",

@@ -2,6 +2,11 @@
 * of its amplifier devices. The deck runs it with loop_operating_point.spice and measure_loop.spice.
 .include $ROOT/benches/include/cells.spice
 
+* With every block extracted the dual bench's sixteen held copies found no operating point on
+* the default sparse solver (gmin and source stepping failed at ff_cold, and at tt with 1e12 ohm
+* from every node), so the loop benches solve with KLU as the long decks do.
+.option klu
+
 * Summing nodes and the CMFB sense node see only capacitors, so each gets a bench-only DC path
 * that is open at every analysis frequency: 1e9 H from each output to its summing node, and a
 * source that holds CMS where the refresh capacitors leave it in steady state.
