@@ -19,8 +19,9 @@ layout: $(LAYOUT)
 build/gds/%.gds: layout/%.py $(LAYOUT_HELPERS)
 	$(PYTHON) $< $@
 
-# the clock generator's script takes its devices and connections from the schematic
+# the clock generator's and the bias network's scripts take their devices and nets from the schematics
 build/gds/sieve_clockgen.gds: cells/sieve_clockgen.spice
+build/gds/sieve_bias.gds: cells/sieve_bias.spice
 
 plots: $(LAYOUT_PLOTS)
 	signoff sim signoff/iron_sieve.toml hd3 --corner tt --out build/plots/hd3

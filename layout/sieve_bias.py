@@ -9,7 +9,7 @@ import gdstk
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 from layers import MET1, MET2, MET2_LABEL, MET3, VIA1, VIA2  # noqa: E402
-from transistors import BAR_OFFSET, LANE, close_rail, dummy, finish, gate_bar, mosfet, stub  # noqa: E402
+from transistors import BAR_OFFSET, LANE, close_rail, dummy, finish, gate_bar, mosfet, read_schematic, stub  # noqa: E402
 
 
 STUB_WIDTH = 0.26
@@ -19,6 +19,8 @@ FIRST_TRACK = -1.0
 VIA = 0.15
 VIA_END = 0.085
 ROW = 1.7
+
+SCHEMATIC = pathlib.Path(__file__).resolve().parent.parent / "cells" / "sieve_bias.spice"
 
 PORTS = "VDDA VSSA IBIAS VBN VCN VBP VCP VBCM".split()
 
@@ -33,31 +35,8 @@ SHIELD_STRAP = -1.0
 WIDE = {"VBCM": 2.0, "VCN": 1.0, "VCP": 1.0}
 COVER_VIA_PITCH = 4.0
 
-# kind, w, l, and drain, gate and source nets
-DEVICES = {
-    "XM1": ("nfet_01v8", 5, 1, "IBIAS", "IBIAS", "VSSA"),
-    "XM2": ("nfet_01v8", 4, 1, "VBP", "IBIAS", "VSSA"),
-    "XM3": ("pfet_01v8_lvt", 4, 1, "VBP", "VCP", "PREF"),
-    "XM4A": ("pfet_01v8", 8, 2, "PREF", "VBP", "VDDA"),
-    "XM4B": ("pfet_01v8", 8, 2, "PREF", "VBP", "VDDA"),
-    "XM5": ("nfet_01v8", 2, 1, "VCP", "IBIAS", "VSSA"),
-    "XM6A": ("pfet_01v8_lvt", 2, 1, "VCP", "VCP", "CPSRC"),
-    "XM6B": ("pfet_01v8_lvt", 0.42, 1, "CPSRC", "VCP", "VDDA"),
-    "XM7": ("pfet_01v8", 8, 2, "CNSRC", "VBP", "VDDA"),
-    "XM8": ("pfet_01v8_lvt", 2, 1, "VCN", "VCP", "CNSRC"),
-    "XM9A": ("nfet_01v8", 1, 0.5, "VCN", "VCN", "CNDRN"),
-    "XM9B": ("nfet_01v8", 0.42, 2, "CNDRN", "VCN", "VSSA"),
-    "XM10A": ("pfet_01v8", 8, 2, "BNSRC", "VBP", "VDDA"),
-    "XM10B": ("pfet_01v8", 8, 2, "BNSRC", "VBP", "VDDA"),
-    "XM11": ("pfet_01v8_lvt", 4, 1, "VBN", "VCP", "BNSRC"),
-    "XM12": ("nfet_01v8", 2, 0.5, "VBN", "VCN", "NREF"),
-    "XM13": ("nfet_01v8", 4, 1, "NREF", "VBN", "VSSA"),
-    "XM14A": ("pfet_01v8", 8, 2, "BCSRC", "VBP", "VDDA"),
-    "XM14B": ("pfet_01v8", 8, 2, "BCSRC", "VBP", "VDDA"),
-    "XM15": ("pfet_01v8_lvt", 4, 1, "VBCM", "VCP", "BCSRC"),
-    "XM16": ("nfet_01v8", 2, 0.5, "VBCM", "VCN", "CREF"),
-    "XM17": ("nfet_01v8", 4, 1, "CREF", "VBCM", "VSSA"),
-}
+# kind, w, l, and drain, gate and source nets, as the schematic gives them
+DEVICES = {name: (kind, w, l, *nets[:3]) for name, (kind, nets, w, l) in read_schematic(SCHEMATIC).items()}
 
 # Each mirror array is one row of equal pitch with a dummy at either end. The 8/2 pmos units
 # sit in a common-centroid order about XM7, and the nmos array holds the input diode XM1
@@ -66,6 +45,8 @@ NMOS_ARRAY = ("XM13", "XM2", "XM1", "XM5", "XM17")
 PMOS_ARRAY = ("XM4A", "XM10A", "XM14A", "XM7", "XM14B", "XM10B", "XM4B")
 NMOS_CASCODES = ("XM12", "XM9A", "XM9B", "XM16")
 PMOS_CASCODES = ("XM11", "XM3", "XM8", "XM6A", "XM6B", "XM15")
+assert sorted(NMOS_ARRAY + PMOS_ARRAY + NMOS_CASCODES + PMOS_CASCODES) == sorted(DEVICES), \
+    "layout and schematic hold other devices"
 
 
 def box(cell, layer, x0, y0, x1, y1):

@@ -10,7 +10,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import capacitors  # noqa: E402
 from layers import MET1, MET2, MET2_LABEL, MET3, MET4, VIA1, VIA2  # noqa: E402
-from transistors import LANE, gate_lane, gate_sides, mcon, mosfet, stub, switch_bulk  # noqa: E402
+from transistors import LANE, gate_lane, gate_sides, mcon, mosfet, read_schematic, stub, switch_bulk  # noqa: E402
 
 SCHEMATIC = pathlib.Path(__file__).resolve().parent.parent / "cells" / "sieve_clockgen.spice"
 
@@ -39,22 +39,7 @@ def box(cell, layer, x0, y0, x1, y1):
     cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
 
 
-def read_schematic(path=SCHEMATIC):
-    """Devices of the schematic by instance name: kind, terminal nets, w and l."""
-    devices = {}
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if not words or not words[0].lower().startswith("x"):
-            continue
-        sizes = dict(word.split("=") for word in words if "=" in word)
-        model = next(word for word in words[1:] if word.startswith("sky130_fd_pr__"))
-        nets = words[1:words.index(model)]
-        devices[words[0]] = (model.removeprefix("sky130_fd_pr__"), nets,
-                             float(sizes["w"]), float(sizes["l"]))
-    return devices
-
-
-DEVICES = read_schematic()
+DEVICES = read_schematic(SCHEMATIC)
 
 
 def channel_nets(name):

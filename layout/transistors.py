@@ -518,3 +518,18 @@ def amplifier(name="sieve_amplifier"):
         y = rows["straps"] + STRAP_PITCH * level
         rect(cell, MET2, x0, y - STRAP / 2, x1, y + STRAP / 2)
     return finish(cell, pins)
+
+
+def read_schematic(path):
+    """Devices of a block's schematic by instance name: kind, terminal nets, w and l."""
+    devices = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        sizes = dict(word.split("=") for word in words if "=" in word)
+        model = next(word for word in words[1:] if word.startswith("sky130_fd_pr__"))
+        nets = words[1:words.index(model)]
+        devices[words[0]] = (model.removeprefix("sky130_fd_pr__"), nets,
+                             float(sizes["w"]), float(sizes["l"]))
+    return devices
