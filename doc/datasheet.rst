@@ -329,7 +329,8 @@ which are left to the signal chain's anti-alias filter.
 The figures below are from the bench ``tone_generator`` (the generator alone over one period,
 loaded by 100 kOhm and 10 pF a side and by the schematic of the analyzer's sampling network
 switching on the same clock, with the sequencer in Icarus) in the clean-clone CI run on commit
-adaeaac. All are schematic. The amplitude and harmonics come from the 144 samples at the falling edges of phi1.
+0ca2528. The generator is a schematic, and the clock generator and the bias network that
+feed it are extracted. The amplitude and harmonics come from the 144 samples at the falling edges of phi1.
 The settling margin is the time from the last excursion beyond 0.1% of A (0.4 mV) of the value
 at the end of phi1, after the step and the sampling kick, to the end of phi1, over the worst
 clock.
@@ -345,28 +346,28 @@ clock.
      - ff_cold
    * - Amplitude against 0.5 Vref
      - within 0.5%
-     - -0.024%
-     - 0.072%
-     - -0.014%
+     - -0.022%
+     - 0.074%
+     - -0.013%
      - -0.054%
    * - Worst of harmonics 2 to 7
      - at most -60 dBc
      - -75.2 dBc (H5)
-     - -74.9 dBc (H5)
-     - -74.4 dBc (H5)
-     - -75.4 dBc (H5)
+     - -74.7 dBc (H5)
+     - -74.0 dBc (H5)
+     - -75.3 dBc (H5)
    * - Settling margin before phi1 ends
      - at least 0
-     - 125.5 ns
-     - 93.4 ns
-     - 162.5 ns
-     - 168.5 ns
+     - 119.5 ns
+     - 85.4 ns
+     - 159.5 ns
+     - 166.5 ns
    * - Kick settled after phi1 starts
      -
-     - 301.5 ns
-     - 329.5 ns
-     - 259.6 ns
-     - 261.5 ns
+     - 306.4 ns
+     - 334.5 ns
+     - 259.5 ns
+     - 262.5 ns
    * - Supply current, on
      - at most 30 uA at tt
      - 26.7 uA
@@ -381,13 +382,13 @@ clock.
      - 1.45 uA
    * - Supply and reference current, ENT low
      - below 1 uA
-     - 0.012 uA
-     - 0.025 uA
-     - 0.010 uA
-     - 0.013 uA
+     - 0.068 uA
+     - 0.086 uA
+     - 0.056 uA
+     - 0.074 uA
    * - Loopback, model at M = 512, worst of H2 to H4 read
      - at most -50 dBc
-     - -67.7 dBc (H3)
+     - -69.9 dBc (H3)
      - -70.9 dBc (H3)
      - -69.9 dBc (H3)
      - -70.9 dBc (H3)
@@ -405,11 +406,11 @@ worse of the load with and without the sampling capacitors, a crossover of 2.1 t
 loaded DC gain of 62.6 to 69.8 dB (67.4 dB at tt), about 13 uA a buffer at tt.
 
 In loopback (bench ``loopback`` at tt, the same CI run) the single configuration
-measures its own tone at M = 2 on transistors, the core extracted and the generator, the bias
-network, the comparator and the clock generator schematic, with the sequencer's loopback setting
+measures its own tone at M = 2 on transistors, the core, the bias network, the comparator and
+the clock generator extracted and the generator schematic, with the sequencer's loopback setting
 on. It read I11 = 140 and I21 = 4, an amplitude of 0.5093 Vref, 1.88% above the 0.4999 Vref that
-the string's taps are designed for (limit 5%), 0.006% with the boundary residues removed, and a
-phase of -0.39 degrees against the 0 of the code. The deck took 1539 s of analysis.
+the string's taps are designed for (limit 5%), 0.001% with the boundary residues removed, and a
+phase of -0.39 degrees against the 0 of the code.
 
 .. image:: plots/tone_generator.png
 
@@ -422,11 +423,12 @@ Results
 -------
 
 Every figure below comes from the whole ``signoff run signoff/iron_sieve.toml`` of a clean-clone
-CI run on 2026-12-24 (commit adaeaac, the long decks under ``option bypass=1``), unless its row
-says otherwise. The integrator core
-(chopper, DAC, OTA and the feedback capacitors) is simulated from its extracted layout, and the
-bias network, the comparator and the clock generator from their schematics, with the sequencer in
-Icarus through d_cosim. Rows marked model come from the Python model, whose parameters are taken
+CI run on 2026-12-25 (commit 0ca2528, the long decks under ``option bypass=1``), unless its row
+says otherwise. The integrator core (chopper, DAC, OTA and the feedback capacitors), the
+comparator, the clock generator and the bias network are simulated from their extracted
+layouts, and the tone generator from its schematic, with the sequencer in Icarus through
+d_cosim. The wire loads between the blocks of a modulator are estimates until the blocks are
+placed together. Rows marked model come from the Python model, whose parameters are taken
 at each corner from block benches of the same netlists in the same run. The corners are tt
 (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C).
 
@@ -441,24 +443,24 @@ at each corner from block benches of the same netlists in the same run. The corn
      - Source
    * - Fundamental, 0.5 Vref tone at 30 degrees, M = 2 (``tone``)
      - within 5%
-     - 0.30% (tt, ss_hot), -1.10% (ss_cold, ff_cold)
+     - -1.10% (tt, ff_cold), 0.30% (ss_hot, ss_cold)
      - all
-     - core extracted
+     - extracted
    * - The same, boundary residues removed (``tone``)
      - within 0.9%
-     - -0.009% to 0.040%
+     - -0.005% to 0.066%
      - all
-     - core extracted
+     - extracted
    * - Fundamental at 225 degrees (``agree_225``)
      - within 5%
-     - -1.18% (tt), 0.81% (ff_cold)
+     - 0.81% (tt and ff_cold)
      - tt, ff_cold
-     - core extracted
+     - extracted
    * - I11 and I21 with zero input, M = 2 (``zero``)
      - within 4 counts
      - 0 and 0
      - all
-     - core extracted
+     - extracted
    * - The same over 20 mismatch seeds (``offset_mc``)
      - within 4 counts
      - at most 2
@@ -468,32 +470,32 @@ at each corner from block benches of the same netlists in the same run. The corn
      - at least 50 dB
      - 63.7 dB (ss_hot) to 64.7 dB (tt)
      - all
-     - core extracted
+     - extracted
    * - Differential phase margin, worse phase (``ota_loop``)
      - at least 60 degrees
-     - 76.9 (ff_cold) to 86.5 (ss_hot)
+     - 77.0 (ff_cold) to 86.5 (ss_hot)
      - all
-     - core extracted
+     - extracted
    * - Common-mode phase margin, CMFB capacitors held (``ota_loop``)
      - at least 60 degrees
-     - 86.4 to 87.1
+     - 86.4 to 87.2
      - all
-     - core extracted
+     - extracted
    * - Integrator settling to 0.1% (``settle``)
      - at most 200 ns
-     - 124.5 ns
+     - 126.0 ns
      - ss_hot
-     - core extracted
+     - extracted
    * - Start-up after a 5 us supply ramp (``startup``)
      - at most 20 us
-     - 7.8 us to 8.7 us
+     - 7.8 us
      - all
-     - core extracted
+     - extracted
    * - Analog supply power (``power``)
      - at most 0.55 mW
-     - 0.085 mW
+     - 0.087 mW
      - tt
-     - core extracted
+     - extracted
    * - Third harmonic at -40 dBc, M = 256 (``hd3``)
      - within 10%
      - -0.73%
@@ -506,24 +508,24 @@ at each corner from block benches of the same netlists in the same run. The corn
      - model
    * - Model minus transistors, I11 and I21 of the 30 degree tone (``tone``)
      - within 3 counts
-     - 0 and 0 (corrected for residues, at most 0.12 count)
+     - 0 and 0 (corrected for residues, at most 0.14 count)
      - all
-     - model and core extracted
+     - model and extracted
    * - The same at 225 degrees (``agree_225``)
      - within 3 counts
-     - 0 and 0 (corrected, at most 0.074 count)
+     - 0 and 0 (corrected, at most 0.099 count)
      - tt, ff_cold
-     - model and core extracted
+     - model and extracted
    * - Integrator step per bit against Cdac Vref / Cf (``dac_step``)
      - within 0.1%
-     - unmet, -0.49% (ss_hot) to -0.70% (ff_cold)
+     - unmet, -0.48% (ss_hot) to -0.68% (ff_cold)
      - all
-     - core extracted
+     - extracted
    * - Comparator hysteresis (``comparator``)
      - within 0.5 mV
      - 0
      - all
-     - schematic
+     - extracted
    * - Sequencer bench against the model's signatures (``sequencer``)
      - 0 failures
      - 0 of 2284 checks, every mode, overload flag and tone code included
@@ -570,37 +572,37 @@ Results of the dual configuration, from the same run:
    * - Fundamental, 0.5 Vref at 30 degrees, M = 2, parallel mode (``dual_tone``, at tt the
        first window of ``dual_crosscheck``)
      - within 5%
-     - 0.30% (tt, ff_cold), -1.10% (ss_hot, ss_cold)
+     - -1.10% (tt, ff_cold), 0.30% (ss_hot, ss_cold)
      - all
-     - core extracted
+     - extracted
    * - The same, each modulator's boundary residues removed
      - within 0.9%
-     - -0.027% to 0.053%
+     - -0.013% to 0.063%
      - all
-     - core extracted
+     - extracted
    * - Cross-check difference of I11 and of I21 between the modulators (``dual_crosscheck``)
      - within 10 counts
-     - 0 and 0 (corrected for residues, at most 0.008 count)
+     - 0 and 0 (corrected for residues, at most 0.002 count)
      - tt
-     - core extracted
+     - extracted
    * - I11 and I21 with zero input, parallel mode (``dual_zero``)
      - within 4 counts
-     - 0 and 0, each modulator's share of ones 50.00%
+     - 0 and 0, each modulator's share of ones 49.98%
      - ff_cold
-     - core extracted
+     - extracted
    * - Analog supply power (``dual_power``)
      - at most 0.55 mW, goal 0.2 mW
-     - 0.141 mW
+     - 0.145 mW
      - tt
-     - core extracted
+     - extracted
    * - Gain of Q over I, less one, 20 mismatch seeds (``dual_gain``)
      - within 1%
-     - -0.211% to 0.210% (sigma 0.112%)
+     - -0.154% to 0.194%
      - tt
-     - cores extracted
+     - extracted
    * - Cross-check mean against a modulator of the mean gain, the same seeds (``dual_gain``)
      - within 0.1%
-     - -0.012% to 0.012%
+     - -0.014% to 0.012%
      - tt
      - model with the extracted gains
    * - Tone 0.1% off the 144th of the clock, M = 64, parallel mode (``hd3``)
@@ -610,19 +612,19 @@ Results of the dual configuration, from the same run:
      - model
    * - Clock generator gap and CHOP delay with both modulators on CLK (``clockgen_dual``)
      - 2 ns to 25 ns, at least 1 ns
-     - 3.61 ns to 10.54 ns, 3.95 ns to 11.26 ns
+     - 4.34 ns to 12.27 ns, 4.97 ns to 13.62 ns
      - all
-     - schematic
+     - extracted
    * - Settling to 0.1% with modulator Q on the bias lines (``settle_dual``)
      - at most 200 ns
-     - 70.8 ns (ff_cold) to 124.6 ns (ss_hot)
+     - 71.7 ns (ff_cold) to 126.0 ns (ss_hot)
      - all
-     - core extracted
+     - extracted
    * - OTA gain and margins with a second core on the bias network (``ota_loop_dual``)
      - 50 dB, 60 degrees, 60 degrees
-     - 63.7 dB, 76.9 degrees, 86.7 degrees at worst
+     - 63.7 dB, 77.0 degrees, 86.8 degrees at worst
      - all
-     - core extracted
+     - extracted
 
 Model parameters at each corner, from the block benches of the same run (``hd3``):
 
@@ -689,9 +691,56 @@ the same run).
 
 .. image:: plots/loop_gain.png
 
-The drawn integrator core, 325 um by 86 um (``layout/plot.py``).
+Each block of the modulator is drawn by its own gdstk script in ``layout/`` and signed off on
+its own layout (DRC, LVS and capacitance extraction). The pictures are made by
+``layout/plot.py`` from the scripts' GDS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Script
+     - Size (um)
+     - Area (um\ :sup:`2`)
+   * - Integrator core
+     - ``layout/sieve_core.py``
+     - 324.6 x 86.1
+     - 27,937
+   * - Comparator
+     - ``layout/sieve_comparator.py``
+     - 91.3 x 19.4
+     - 1,768
+   * - Clock generator
+     - ``layout/sieve_clockgen.py``
+     - 79.2 x 69.6
+     - 5,512
+   * - Bias network
+     - ``layout/sieve_bias.py``
+     - 87.0 x 29.0
+     - 2,520
+
+The integrator core.
 
 .. image:: plots/sieve_core_layout.png
+
+The comparator. The input pair sits on the axis as two diffusions of one INP and one INN finger
+each around a shared tail column, with dummies at both ends, and the regenerative pairs, the
+isolation inverters, the latch and the buffers are mirrored about the same axis, so that latp
+and latn carry the same wiring and the same gates.
+
+.. image:: plots/sieve_comparator_layout.png
+
+The clock generator. The phase 1 path (bottom row) and the phase 2 path (top row) are drawn by
+one function in the same orientation, each with its four MIM delay units, and the shared logic
+sits in the middle row.
+
+.. image:: plots/sieve_clockgen_layout.png
+
+The bias network. The 8/2 PMOS mirror units stand in one array in a common-centroid order
+about XM7, and the NMOS mirrors in another with the input device XM1 between the two devices it
+feeds. Each array has a dummy at either end, and the cascodes sit beside the arrays.
+
+.. image:: plots/sieve_bias_layout.png
 
 Design choices
 --------------

@@ -452,6 +452,455 @@ Three faults were met while the generator was built, all on the schematic. Figur
   subcircuit, and the first run stopped on an unknown subcircuit. The bench's command adds the
   chopper's schematic when the netlist lacks it.
 
-The generator's deck runs without bypass and with a 5 ns step limit, so the 0.4 mV band of the
-settling row is resolved. One corner takes about 640 CPU seconds with the block benches of the
-model's loopback reading (``signoff sim`` at tt and ss_hot in this session).
+The generator's deck runs with a 5 ns step limit, so the 0.4 mV band of the settling row is
+resolved, and with the long decks' transient options (KLU and bypass). Three copies of ``signoff
+sim`` of ``tone_generator`` at tt, run side by side on commit f58c156 (a state of the work whose
+commit is not in the history, as the next section says) with the core extracted, took 731 CPU
+seconds as built without those options, 512 s (0.70) with them and 450 s (0.62) with them and a 10
+ns step limit. The amplitude read -0.0239%, -0.0247% and -0.0245%, the worst harmonic -75.23,
+-75.57 and -75.02 dBc, the settling margin 125.5, 122.5 and 120.5 ns and the pair error 0.0076%,
+0.0093% and 0.0094%. The options were taken, since every figure moved by less than one step of the
+time grid or a few tenths of a decibel; the 10 ns limit was not, since it doubles the grid on
+which the settling margin is read.
+
+Drawn comparator, clock generator and bias network
+--------------------------------------------------
+
+The comparator, the clock generator and the bias network are drawn by their own scripts in
+``layout/`` and signed off each in its own configuration (``signoff/sieve_comparator.toml``,
+``signoff/sieve_clockgen.toml``, ``signoff/sieve_bias.toml``), which passed DRC, LVS and
+extraction and its rows at every corner. The figures below are from those sign-off runs on the
+extracted blocks, beside ``signoff sim`` of the same bench on the schematic, on 2026-12-25, with
+the files of commits bec7ecf, 9fce7f6 and 456f75c.
+
+The commits named in this section, apart from ee30318, were states of the drawing's work whose
+commits are not in the project's history: the work came into the history in the commits that
+follow c56ffea, where the bias network's script also came to take its devices from its
+schematic (Planted faults on the drawn blocks). Those runs were made and are reported as they
+were; their trees are not kept.
+
+Operating point of the loop benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the four blocks extracted, ``ota_loop_dual`` found no operating point at ff_cold in the
+clean-clone CI run on b95675d: dynamic and true gmin stepping and source stepping failed, the
+transient operating point stopped on too small a timestep, and the bench ran until its time-out.
+Its sixteen held copies (eight cores with their environment, eight load cores) already needed
+gmin stepping on the schematic. The same deck converged with either the comparator or the bias
+network taken back to its schematic, so the drawing did not break a circuit, and the operating
+point had been found only by chance. The first repair gave every node 1e12 ohm to ground
+(``.option rshunt=1e12``): ff_cold then converged (``signoff sim``: 63.79 dB, 76.97 degrees and
+87.57 degrees), but the next clean-clone CI run, on 88ee7e5, found no operating point at tt, and
+it was stopped. ``.option itl1=1000`` with ``gminsteps=100`` failed at tt and ff_cold as well.
+The loop benches now solve with KLU (``.option klu``), as the long decks do, and no shunt.
+
+Idle run of the tone generator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the same CI run on b95675d the bench ``tone_generator`` at tt wrote its wave after 8.5 minutes
+and then did not finish the idle run (ENT held low, a second transient in the same ngspice
+process and co-simulation) before the command's 30-minute time-out; the other three corners
+finished. The same expanded deck, run alone afterwards, finished both transients in 327 s of
+analysis, and its idle run alone in 31 s, so the stall was not reproduced and its cause is not
+known. The idle run is now a deck of its own (``benches/tone_generator_idle.sp``, on the same
+circuit include), so each ngspice process of the bench runs one transient from its own
+operating point, as every other deck does. Started from its own operating point rather than
+after the period, it reads 0.068 uA at tt (``signoff sim`` on 88ee7e5) against 0.012 uA before,
+against the limit of 1 uA.
+
+Planted faults on the drawn blocks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the clean-clone CI run on eb46e64 two of the analyzer's six planted faults were not caught:
+the DAC switch drives on D alone (a patch of the clock generator's schematic) and the pmos
+cascode-gate pair with its source on the rail (a patch of the bias network's schematic). Both
+rows ran on the extracted blocks, built from the unpatched layouts, so neither patch reached the
+simulated netlist. A slip in the design now lies in the schematic and the layout alike: the
+clock generator's script takes its connections from its schematic, so its fault rebuilds the
+layout (``build = "make layout"``), and the build of that GDS now depends on the schematic as
+well; the bias network's script then listed its devices itself, so its patch changed the same
+device in both files. Both drawn blocks stay LVS-clean under their patch (``signoff run --only
+lvs`` on a patched copy). In ``signoff run signoff/iron_sieve.toml --only faults`` on the changed
+files, ``dac_gated_in_phi1`` read 14 at every corner and ``third_harmonic`` -100% to 112%,
+against 0 and 10%, and the clean-clone CI run on fb61391 caught all six.
+
+A table of devices kept beside its schematic lets a slip in one file pass unseen until LVS, and
+lets a planted fault patch one file and miss the other. The bias network's script now reads its
+devices and nets from its schematic through the reader it shares with the clock generator's
+(``read_schematic`` in ``layout/transistors.py``), its GDS is rebuilt when the schematic
+changes, and its fault patches the schematic alone. The GDS files of both scripts before and
+after the change, and the bias network's GDS under the old patch of both files and under the
+new patch of the schematic, were compared polygon by polygon and label by label on their
+flattened cells, and each pair is the same. The core's script keeps its own table of totals and
+fingers, since its schematic is a hierarchy of subcircuits that this reader does not expand.
+
+Comparator
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Hysteresis (mV)
+     - Wrong decisions
+     - Offset (mV), extracted / schematic
+     - Decision (ns), extracted / schematic
+     - Kickback (mV), extracted / schematic
+   * - tt
+     - 0
+     - 0
+     - 0 / 0
+     - 2.68 / 0.59
+     - 5.06 / 4.93
+   * - ss_hot
+     - 0
+     - 0
+     - 0 / 0
+     - 3.72 / 0.82
+     - 4.79 / 4.85
+   * - ss_cold
+     - 0
+     - 0
+     - 0 / 0
+     - 4.56 / 0.96
+     - 4.45 / 4.38
+   * - ff_cold
+     - 0
+     - 0
+     - 0 / 0
+     - 2.03 / 0.43
+     - 5.36 / 5.00
+
+The bench reads the trip points on a ramp of 0.5 mV a decision, so the hysteresis is a multiple
+of 0.5 mV and the offset a multiple of 0.25 mV. The decision is about 4.6 times slower on the
+extraction, because the latch outputs run along the channel's met2 tracks (21.7 fF each). No row
+judges it, and 4.6 ns at ss_cold is small against the 434 ns half clock, but the decision moves
+within the clock, which the comparison of the long decks below covers.
+
+* The first drawing placed the input pair as ABBA (eight 0.5 by 0.5 fingers). It read an offset
+  of -2 mV and 2 wrong decisions at tt and ss_cold. The outer drain columns of ABBA sit beside
+  the dummies and the gate lanes and carried 0.4 to 0.6 fF more than the inner ones, and the
+  same netlist with each capacitance averaged with its mirror image read 0 mV. The pair is now
+  two identical diffusions, each one INP and one INN finger around a shared tail column
+  (INP INN INP INN), which maps onto itself under the mirror with the names swapped, so every
+  drain has one inner and one outer column.
+* A channel fed from the top is not symmetric by itself. A stub crosses only the tracks above
+  its own, supply stubs that ended at the VSSA track crossed latp's track but not latn's, and a
+  shield tied at the left end alone lengthened the VSSA tracks on one side. Together they gave
+  about 0.1 fF of imbalance and +1 mV of offset. The tracks of the matched nets are now ordered
+  mirror-wise about a supply track, every stub of a group runs to the group's lowest track and
+  the shields are tied at both ends. latp carries 21.703 fF against 21.700 fF on latn, and the
+  offset reads 0 mV at every corner.
+
+Clock generator
+~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gap (ns), extracted / schematic
+     - Phase 2 to 1 gap minus phase 1 to 2 gap (ns), extracted / schematic
+   * - tt
+     - 7.16 / 6.07
+     - 0.502 / 0.466
+   * - ss_hot
+     - 11.86 / 10.24
+     - 0.719 / 0.664
+   * - ss_cold
+     - 12.27 / 10.54
+     - 0.770 / 0.705
+   * - ff_cold
+     - 4.33 / 3.61
+     - 0.352 / 0.329
+
+The drawn wiring and the MIM surrounds lengthen the gap by 17% to 20% at every corner, and the
+smallest gap rises from 3.61 ns to 4.33 ns at ff_cold. The row reads the smaller of the two
+gaps; their difference was read from a copy of the bench that prints both, which is not kept.
+Each phase 1 delay node is within 0.1 fF of its phase 2 twin (16 to 17 fF each).
+
+* P2 goes on to the chopper latch and P2D to the DAC gates, and P1B to the strobe, so those
+  lines leave their own row for the shared middle row, and the first placement widened the
+  difference of the two gaps. The gates on those nets now sit nearest the risers, with the
+  clock buffer last, which took P2 from 24.6 fF to 22.0 fF and P2D from 35.1 fF to 30.1 fF. The
+  drawing adds 0.02 to 0.07 ns to the schematic's own difference of 0.33 to 0.71 ns.
+
+The planted fault ``clockgen_gap_unit_open`` leaves out the strap of the second phase 2 delay
+unit's top plate, so that capacitor floats. LVS catches it (47 nets in the layout against 46).
+The gap row would likely not: one delay unit less still leaves the ff_cold gap above 2 ns.
+
+Bias network
+~~~~~~~~~~~~
+
+The bias network's row is the largest excursion of any bias line about its own average over
+clocks 6 to 10 while one running modulator (core, comparator and clock generator from their
+schematics) loads the lines, at most 10 mV. VBCM is sampled onto the refresh capacitors as phi2
+ends and reaches the output common mode one to one, and the loop bench allows the output common
+mode 10 mV. The DC figures printed beside it are the supply and input currents of the network.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst line (mV)
+     - VBN
+     - VCN
+     - VBP
+     - VCP
+     - VBCM
+     - Bias supply (uA)
+   * - tt
+     - 8.28
+     - 1.78
+     - 6.54
+     - 0.47
+     - 6.13
+     - 8.28
+     - 15.82
+   * - ss_hot
+     - 7.62
+     - 2.41
+     - 5.47
+     - 0.44
+     - 7.62
+     - 6.06
+     - 15.35
+   * - ss_cold
+     - 6.17
+     - 1.94
+     - 3.87
+     - 0.69
+     - 6.17
+     - 4.03
+     - 14.92
+   * - ff_cold
+     - 7.93
+     - 1.32
+     - 3.53
+     - 0.59
+     - 5.73
+     - 7.93
+     - 16.15
+
+The schematic without its former wire loads reads 11.98 mV at tt, so the drawing moves the
+figure. The peak depends on the integrator state that the bits set and moves by about 1 mV with
+the step limit (6.96 mV at 5 ns and 8.28 mV at 1 ns at tt), so the margin at tt is 1.7 mV.
+
+* A first row read each line's settling after IBIAS steps on, once a clock at the end of phi2.
+  The lines settle to 1% in 230 to 300 ns at tt, under one clock, so a reading once a clock
+  cannot resolve it, and a continuous 1% band is broken by the switching kicks (VBCM rose
+  115 mV in the first phi2 after start). The row is the disturbance under a running modulator.
+* A bench that held CLK low, to read the settling without ripple, let the OTA outputs fall to
+  about 0.06 V. With the clock stopped the switched-capacitor common-mode loop holds no common
+  mode, so that load was not the analyzer's. It was dropped.
+* On the first drawing VBCM moved by 11.2 mV at ff_cold and 8.15 mV at tt, because the drawn
+  line carried only about 14 fF of wiring. The lines now run between grounded met2 shields,
+  VBCM 2 um and VCN and VCP 1 um wide under a grounded met3 cover, and VBCM carries 38 fF.
+* The via2 cuts that tie the met3 cover down first lay along the VSSA track past its end, and
+  both DRC decks flagged the cut enclosure (via2.4). The cuts now sit on the last shield, which
+  runs the whole length of the channel.
+* With a 5 ns step limit ss_hot took about 2,555 timepoints against 9,500 at tt, and its line
+  figures moved by up to 15% with a 1 ns or 0.5 ns limit. The bench steps at 1 ns at every
+  corner.
+
+Transient settings with the blocks drawn
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make numerics CORNERS=tt`` ran the long decks at tt with all four blocks extracted, on commit
+b95675d, three runs at a time beside a clean-clone CI run on the same machine. The variants
+``both`` and ``xtrtol`` were stopped after they started, except ``both`` of ``dual_crosscheck``,
+to leave the machine to the CI run; their rows read "run failed" in the tool's table and are not
+results. Bypass, the setting the long decks use, holds every residue-corrected figure at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Setting
+     - CPU (s)
+     - Ratio
+     - I11, I21
+     - Corrected fundamental (%)
+     - Corrected signatures
+     - Verdict
+   * - dual_crosscheck
+     - as built
+     - 2113
+     - 1.00
+     - 120, -64
+     - -0.0261
+     - -0.0001, 0.0006
+     -
+   * - dual_crosscheck
+     - bypass
+     - 1635
+     - 0.77
+     - 120, -64
+     - -0.0125
+     - 0.0022, -0.0010
+     - passes
+   * - dual_crosscheck
+     - bypass and xtrtol 2
+     - 1413
+     - 0.67
+     - 120, -64
+     - -0.0258
+     - -0.0038, -0.0016
+     - passes
+   * - tone
+     - as built
+     - 913
+     - 1.00
+     - 120, -64
+     - -0.0256
+     - -0.0142, 0.0657
+     -
+   * - tone
+     - bypass
+     - 759
+     - 0.83
+     - 120, -64
+     - -0.0045
+     - -0.0383, 0.0823
+     - passes
+   * - agree_225
+     - as built
+     - 872
+     - 1.00
+     - -100, 96
+     - -0.0365
+     - 0.0029, -0.0308
+     -
+   * - agree_225
+     - bypass
+     - 735
+     - 0.84
+     - -100, 96
+     - -0.0160
+     - 0.0269, -0.0462
+     - passes
+   * - zero
+     - as built
+     - 770
+     - 1.00
+     - 0, 0
+     -
+     - -0.0033, -0.0026
+     -
+   * - zero
+     - bypass
+     - 654
+     - 0.85
+     - 0, 0
+     -
+     - -0.0036, 0.0011
+     - passes
+
+The saving of bypass at tt (0.77 to 0.85) is smaller than on the schematic blocks, where the
+same decks took 0.62 to 0.83 over every corner.
+
+The long decks on the drawn blocks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``numerics/drawn.py`` set the residue-corrected figures of every long deck at every corner it
+runs, from a clean-clone CI run on b95675d with the four blocks extracted, beside the clean-clone
+CI run on ee30318, where the comparator, the clock generator and the bias network were simulated
+from their schematics (with their estimated wire loads) and the core from its extraction. Both
+ran the long decks with bypass. No residue-corrected fundamental moved by more than 0.05% and no
+corrected signature by more than 0.2 count, so no move needs a note of its own. The largest moves
+are +0.034% of the fundamental of ``tone`` and ``dual_tone`` at ss_hot and 0.044 count of I21 of
+``tone`` at tt. The raw I21 moved by 4 counts in seven places, both ways, where a state
+within a fraction of a count of the threshold at a window boundary fell the other way.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Corner
+     - Corrected fundamental (%), schematic / drawn
+     - Corrected signatures, schematic / drawn
+     - Raw I11, I21, schematic / drawn
+   * - dual_crosscheck
+     - tt
+     - -0.0223 / -0.0125
+     - 0.006 / 0.002, -0.008 / -0.001
+     - 120, -68 / 120, -64
+   * - tone
+     - tt
+     - -0.0087 / -0.0045
+     - -0.054 / -0.038, 0.038 / 0.082
+     - 120, -68 / 120, -64
+   * - tone
+     - ss_hot
+     - 0.0318 / 0.0658
+     - -0.103 / -0.136, 0.077 / 0.112
+     - 120, -68 / 120, -68
+   * - tone
+     - ss_cold
+     - -0.0010 / 0.0148
+     - -0.040 / -0.076, 0.077 / 0.063
+     - 120, -64 / 120, -68
+   * - tone
+     - ff_cold
+     - 0.0396 / 0.0562
+     - -0.118 / -0.138, 0.092 / 0.108
+     - 120, -64 / 120, -64
+   * - agree_225
+     - tt
+     - -0.0046 / -0.0160
+     - 0.027 / 0.027, -0.068 / -0.046
+     - -100, 92 / -100, 96
+   * - agree_225
+     - ff_cold
+     - 0.0275 / 0.0460
+     - 0.099 / 0.112, -0.075 / -0.099
+     - -100, 96 / -100, 96
+   * - zero
+     - tt
+     -
+     - -0.009 / -0.004, -0.006 / 0.001
+     - 0, 0 / 0, 0
+   * - zero
+     - ss_hot
+     -
+     - -0.004 / 0.002, 0.003 / -0.004
+     - 0, 0 / 0, 0
+   * - zero
+     - ss_cold
+     -
+     - -0.003 / -0.003, -0.003 / 0.004
+     - 0, 0 / 0, 0
+   * - zero
+     - ff_cold
+     -
+     - 0.000 / -0.000, 0.004 / -0.017
+     - 0, 0 / 0, 0
+   * - dual_tone
+     - ss_hot
+     - -0.0050 / 0.0288
+     -
+     - 120, -64 / 120, -68
+   * - dual_tone
+     - ss_cold
+     - -0.0272 / -0.0008
+     -
+     - 120, -64 / 120, -68
+   * - dual_tone
+     - ff_cold
+     - 0.0528 / 0.0626
+     -
+     - 120, -68 / 120, -64
+   * - dual_zero
+     - ff_cold
+     -
+     - -0.010 / -0.004, -0.009 / -0.001
+     - 0, 0 / 0, 0
+   * - loopback
+     - tt
+     - 0.0058 / 0.0014
+     -
+     - 140, 4 / 140, 4
+
+The drawing costs CPU time: ``signoff sim signoff/iron_sieve.toml tone --corner tt`` run at the
+same time on ee30318 (the three blocks as schematics) and on fb61391 (all four extracted) took
+492 s and 574 s of ngspice analysis, 1.17 times, on 2026-12-25.

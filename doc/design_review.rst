@@ -369,7 +369,7 @@ Findings on the dual configuration and the third phase
 -------------------------------------------------------
 
 X1 and X2 come from a clean-clone rerun of the dual configuration and from tones outside its
-range. T1 and T3 come from a reading of the third phase's plan (cheaper decks, an overload flag
+range. T1 to T4 come from a reading of the third phase's plan (cheaper decks, an overload flag
 and the drawing of the comparator, the clock generator and the bias network) against the
 netlists, the bench times and small models of the loop.
 
@@ -427,3 +427,23 @@ netlists, the bench times and small models of the loop.
        residue-corrected signatures beside the raw ones, and a setting must hold them within
        0.2 count.
      - ``tests/test_zero_post.py`` and the comparison of the settings at every corner.
+   * - T2
+     - The bias network's row on the block alone, planned as its branch currents, cannot fail.
+       Extraction adds capacitance alone and LVS fixes the devices, so the DC currents of the
+       drawn network equal the schematic's whatever the drawing.
+     - medium
+     - A transient row: the largest excursion of any bias line about its average while one
+       running modulator switches on the lines, with the DC branch currents printed beside it.
+     - Row bias_line_disturbance of the bias network's configuration at every corner, on its
+       extraction (bench ``bias_disturbance``).
+   * - T4
+     - Once the blocks are drawn, a move of the fundamental is judged against quantization. A
+       count is 0.73% and a flipped bit moves a signature by 2 to 4 counts, so a real shift of up
+       to 0.9% from an extracted clock generator would pass unremarked, and the transient
+       settings would never be judged again on extracted blocks.
+     - low
+     - The residue-corrected figures of every long deck are compared with the run on the
+       blocks' schematics at every corner, and a move over 0.05% or 0.2 count gets its note;
+       the settings' comparison is run again at tt with the blocks drawn.
+     - The design notes (Drawn comparator, clock generator and bias network), from
+       ``numerics/drawn.py`` on the two runs, and ``make numerics CORNERS=tt``.
