@@ -1,6 +1,5 @@
 """The cascode bias network: nmos and pmos mirror arrays with their cascodes in one row over a channel."""
 
-import argparse
 import pathlib
 import sys
 
@@ -8,8 +7,9 @@ import gdstk
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from layers import MET1, MET2, MET2_LABEL, MET3, VIA1, VIA2  # noqa: E402
-from transistors import BAR_OFFSET, LANE, close_rail, dummy, finish, gate_bar, mosfet, read_schematic, stub  # noqa: E402
+from capacitors import box  # noqa: E402
+from layers import MET3, VIA2  # noqa: E402
+from transistors import BAR_OFFSET, LANE, channel_tracks, close_rail, dummy, finish, gate_bar, mosfet, read_schematic, stub, write_gds  # noqa: E402
 
 
 STUB_WIDTH = 0.26
@@ -47,10 +47,6 @@ NMOS_CASCODES = ("XM12", "XM9A", "XM9B", "XM16")
 PMOS_CASCODES = ("XM11", "XM3", "XM8", "XM6A", "XM6B", "XM15")
 assert sorted(NMOS_ARRAY + PMOS_ARRAY + NMOS_CASCODES + PMOS_CASCODES) == sorted(DEVICES), \
     "layout and schematic hold other devices"
-
-
-def box(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
 
 
 def pitch_of(l):
@@ -142,26 +138,7 @@ def channel(cell, pins):
         level.append((net, edge - TRACK_SPACE - width / 2))
         edge -= TRACK_SPACE + width
     right = max(xs) + 0.3
-    for net, y in level:
-        half = WIDE.get(net, TRACK_WIDTH) / 2
-        ends = [x for name, x in pins if name == net] or [SHIELD_STRAP, right]
-        box(cell, MET2, min(ends) - 0.3, y - half, max(ends) + 0.3, y + half)
-        if net in PORTS:
-            cell.add(gdstk.Label(net, (min(ends) - 0.15, y), layer=MET2_LABEL[0], texttype=MET2_LABEL[1]))
-    track = dict((net, y) for net, y in level if net != "shield")
-    for net, x in pins:
-        y = track[net]
-        box(cell, MET1, x - STUB_WIDTH / 2, y - VIA / 2 - VIA_END, x + STUB_WIDTH / 2, 0.0)
-        box(cell, VIA1, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
-
-    # shields tied to the VSSA track by one strap at the left end
-    ties = [y for net, y in level if net in ("shield", "VSSA")]
-    box(cell, MET1, SHIELD_STRAP - STUB_WIDTH / 2, min(ties) - VIA / 2 - VIA_END,
-        SHIELD_STRAP + STUB_WIDTH / 2, max(ties) + VIA / 2 + VIA_END)
-    for y in ties:
-        box(cell, VIA1, SHIELD_STRAP - VIA / 2, y - VIA / 2, SHIELD_STRAP + VIA / 2, y + VIA / 2)
-    first = min(x for name, x in pins if name == "VSSA")
-    box(cell, MET2, SHIELD_STRAP - 0.3, track["VSSA"] - TRACK_WIDTH / 2, first, track["VSSA"] + TRACK_WIDTH / 2)
+    channel_tracks(cell, level, pins, PORTS, TRACK_WIDTH, STUB_WIDTH, VIA, VIA_END, SHIELD_STRAP, WIDE)
 
     # met3 cover over the channel, tied down to the last shield, which runs its whole length
     top = FIRST_TRACK + TRACK_WIDTH / 2
@@ -183,15 +160,5 @@ def sieve_bias():
     return library
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser()
-    parser.add_argument("gds")
-    args = parser.parse_args(argv)
-    path = pathlib.Path(args.gds)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    sieve_bias().write_gds(str(path))
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(write_gds(sieve_bias))

@@ -1,6 +1,5 @@
 """The non-overlapping clock generator: phase 1 row, shared logic row and phase 2 row, each over its channel."""
 
-import argparse
 import pathlib
 import sys
 
@@ -9,8 +8,9 @@ import gdstk
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import capacitors  # noqa: E402
+from capacitors import box  # noqa: E402
 from layers import MET1, MET2, MET2_LABEL, MET3, MET4, VIA1, VIA2  # noqa: E402
-from transistors import LANE, gate_lane, gate_sides, mcon, mosfet, read_schematic, stub, switch_bulk  # noqa: E402
+from transistors import LANE, gate_lane, gate_sides, mcon, mosfet, read_schematic, stub, switch_bulk, write_gds  # noqa: E402
 
 SCHEMATIC = pathlib.Path(__file__).resolve().parent.parent / "cells" / "sieve_clockgen.spice"
 
@@ -33,10 +33,6 @@ PORTS = ("VDDA VSSA CLK CHOP D DB P1 P1B P1D P1DB P2 P2B P2D P2DB STROBE CP CPB 
 
 # risers in pairs that serve the two phases alike
 RISERS = "VSSA VDDA P1D P2D clkb clkbuf P1B P2".split()
-
-
-def box(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
 
 
 DEVICES = read_schematic(SCHEMATIC)
@@ -299,15 +295,5 @@ def sieve_clockgen():
     return library
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser()
-    parser.add_argument("gds")
-    args = parser.parse_args(argv)
-    path = pathlib.Path(args.gds)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    sieve_clockgen().write_gds(str(path))
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(write_gds(sieve_clockgen))

@@ -1,6 +1,5 @@
 """The StrongARM comparator: one row of devices, mirrored about the input pair, over a channel."""
 
-import argparse
 import pathlib
 import sys
 
@@ -10,7 +9,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 from layers import MET1, MET2, MET2_LABEL, NWELL, VIA1  # noqa: E402
 from transistors import (BAR_OFFSET, LANE, dummy, gate_bar, implants, mosfet, rect, snap,  # noqa: E402
-                         stub, tap_row)
+                         stub, tap_row, write_gds)
 
 ROW = 1.7
 RAIL = ROW + 2.0
@@ -124,10 +123,6 @@ def group(cell, x, devices, bulk, close=True):
     return pins, start, x
 
 
-def box(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1]))
-
-
 def channel(cell, pins, centre):
     """One met2 track a net below the row, each pin's stub carried down to it with a via."""
     nets = {net for net, _ in pins}
@@ -142,7 +137,7 @@ def channel(cell, pins, centre):
         xs = [x for name, x in pins if name == net]
         if net in ("shield", "VSSA"):
             xs += straps
-        box(cell, MET2, min(xs) - 0.3, y - TRACK_WIDTH / 2, max(xs) + 0.3, y + TRACK_WIDTH / 2)
+        rect(cell, MET2, min(xs) - 0.3, y - TRACK_WIDTH / 2, max(xs) + 0.3, y + TRACK_WIDTH / 2)
         if net in PORTS:
             cell.add(gdstk.Label(net, (snap(min(xs) - 0.15), y), layer=MET2_LABEL[0], texttype=MET2_LABEL[1]))
 
@@ -151,15 +146,15 @@ def channel(cell, pins, centre):
         for net in members:
             depth[net] = min(track[other] for other in members)
     for net, x in pins:
-        box(cell, MET1, x - 0.13, depth[net] - VIA / 2 - VIA_END, x + 0.13, 0.0)
-        box(cell, VIA1, x - VIA / 2, track[net] - VIA / 2, x + VIA / 2, track[net] + VIA / 2)
+        rect(cell, MET1, x - 0.13, depth[net] - VIA / 2 - VIA_END, x + 0.13, 0.0)
+        rect(cell, VIA1, x - VIA / 2, track[net] - VIA / 2, x + VIA / 2, track[net] + VIA / 2)
 
     # shields tied to the VSSA track at both ends, so the two sides see the same supplies
     ties = [y for net, y in level if net in ("shield", "VSSA")]
     for x in straps:
-        box(cell, MET1, x - 0.13, min(ties) - VIA / 2 - VIA_END, x + 0.13, max(ties) + VIA / 2 + VIA_END)
+        rect(cell, MET1, x - 0.13, min(ties) - VIA / 2 - VIA_END, x + 0.13, max(ties) + VIA / 2 + VIA_END)
         for y in ties:
-            box(cell, VIA1, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+            rect(cell, VIA1, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
 
     missing = [port for port in PORTS if port not in nets]
     if missing:
@@ -197,15 +192,5 @@ def sieve_comparator():
     return library
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser()
-    parser.add_argument("gds")
-    args = parser.parse_args(argv)
-    path = pathlib.Path(args.gds)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    sieve_comparator().write_gds(str(path))
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(write_gds(sieve_comparator))

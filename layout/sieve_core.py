@@ -1,6 +1,5 @@
 """The integrator core: the capacitor array, the switches and the OTA in one row over a channel."""
 
-import argparse
 import pathlib
 import sys
 
@@ -9,7 +8,6 @@ import gdstk
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import capacitors  # noqa: E402
-from layers import MET1, MET2, MET2_LABEL, VIA1  # noqa: E402
 import transistors  # noqa: E402
 
 
@@ -36,10 +34,6 @@ TRACKS = ("SN GN xchopper/TX xdac/TX shield SP GP xchopper/TY xdac/TY shield "
 SHIELD_STRAP = -1.0
 
 
-def box(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-
-
 def place(core, parts):
     """Parts side by side from x = 0; returns every pin as (net, x) in the core."""
     pins, left = [], 0.0
@@ -63,27 +57,7 @@ def channel(core, pins):
         raise ValueError(f"no track for {sorted(unknown)}")
     used = [net for net in TRACKS if net in nets or net == "shield"]
     level = [(net, FIRST_TRACK - TRACK_PITCH * index) for index, net in enumerate(used)]
-    right = max(x for _, x in pins) + 0.3
-
-    for net, y in level:
-        xs = [x for name, x in pins if name == net] or [SHIELD_STRAP, right]
-        box(core, MET2, min(xs) - 0.3, y - TRACK_WIDTH / 2, max(xs) + 0.3, y + TRACK_WIDTH / 2)
-        if net in PORTS:
-            core.add(gdstk.Label(net, (min(xs) - 0.15, y), layer=MET2_LABEL[0], texttype=MET2_LABEL[1]))
-
-    track = dict((net, y) for net, y in level if net != "shield")
-    for net, x in pins:
-        y = track[net]
-        box(core, MET1, x - STUB_WIDTH / 2, y - VIA / 2 - VIA_END, x + STUB_WIDTH / 2, 0.0)
-        box(core, VIA1, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
-
-    ties = [y for net, y in level if net in ("shield", "VSSA")]
-    box(core, MET1, SHIELD_STRAP - STUB_WIDTH / 2, min(ties) - VIA / 2 - VIA_END,
-        SHIELD_STRAP + STUB_WIDTH / 2, max(ties) + VIA / 2 + VIA_END)
-    for y in ties:
-        box(core, VIA1, SHIELD_STRAP - VIA / 2, y - VIA / 2, SHIELD_STRAP + VIA / 2, y + VIA / 2)
-    xs = [x for name, x in pins if name == "VSSA"]
-    box(core, MET2, SHIELD_STRAP - 0.3, track["VSSA"] - TRACK_WIDTH / 2, min(xs), track["VSSA"] + TRACK_WIDTH / 2)
+    track = transistors.channel_tracks(core, level, pins, PORTS, TRACK_WIDTH, STUB_WIDTH, VIA, VIA_END, SHIELD_STRAP)
 
     missing = [port for port in PORTS if port not in track]
     if missing:
@@ -106,15 +80,5 @@ def sieve_core():
     return library
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser()
-    parser.add_argument("gds")
-    args = parser.parse_args(argv)
-    path = pathlib.Path(args.gds)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    sieve_core().write_gds(str(path))
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(transistors.write_gds(sieve_core))
