@@ -465,7 +465,7 @@ at each corner from block benches of the same netlists in the same run. The corn
      - within 4 counts
      - at most 2
      - tt
-     - model fed by transistor benches
+     - model fed by offset benches of the extracted core and comparator
    * - OTA DC gain in integrator feedback (``ota_loop``)
      - at least 50 dB
      - 63.7 dB (ss_hot) to 64.7 dB (tt)

@@ -41,7 +41,7 @@ The figures below come from the whole `signoff run` of every configuration in `s
 | The same with the boundary residues removed | within 0.9% | -0.016% | | | 0.046% | extracted |
 | I11 and I21 with zero input, M = 2 (`zero`) | within 4 counts | 0, 0 | 0, 0 | 0, 0 | 0, 0 | extracted |
 | Share of ones of D over both zero windows (`zero`) | 40% to 60% | 49.98% | 50.00% | 49.98% | 49.98% | extracted |
-| I11 and I21 with zero input over 20 mismatch seeds (`offset_mc`) | within 4 counts | at most 2 | | | | model fed by transistor benches |
+| I11 and I21 with zero input over 20 mismatch seeds (`offset_mc`) | within 4 counts | at most 2 | | | | model fed by offset benches of the extracted core and comparator |
 | OTA DC gain in integrator feedback (`ota_loop`) | at least 50 dB | 64.7 dB | 63.7 dB | 64.6 dB | 63.8 dB | extracted |
 | Differential phase margin, worse of phi1 and phi2 (`ota_loop`, also core_phase_margin) | at least 60 degrees | 80.6 | 86.5 | 82.4 | 77.0 | extracted |
 | Common-mode phase margin, CMFB capacitors held (`ota_loop`) | at least 60 degrees | 87.2 | 86.5 | 86.4 | 87.1 | extracted |
