@@ -9,25 +9,17 @@ from conftest import ROOT
 MEASURE = ROOT / "benches" / "include" / "bias_disturbance_measure.spice"
 LINES = {"vbn": 0.66, "vcn": 0.91, "vbp": 0.67, "vcp": 0.90, "vbcm": 0.66}
 
-DECK = """bias disturbance synthetic
-SOURCES
-.control
-tran 1n 10u 0 1n
-let window_start = {start}
-let window_end = {end}
-.include MEASURE
-.endc
-.end
-"""
+CASE = ROOT / "tests" / "cases" / "bias_disturbance_lines.sp"
 
 
 def run(tmp_path, shapes=None, start="2u", end="9u", drop=None):
     ngspice = shutil.which("ngspice")
     if ngspice is None:
-        pytest.skip("ngspice is not on PATH")
+        raise RuntimeError("ngspice is not on PATH")
     shapes = shapes or {}
     sources = "".join(f"v{line} {line} 0 {shapes.get(line, level)}\n" for line, level in LINES.items())
-    text = DECK.format(start=start, end=end).replace("SOURCES", sources).replace("MEASURE", str(MEASURE))
+    text = CASE.read_text().replace("SOURCES", sources).replace("MEASURE", str(MEASURE))
+    text = text.replace("START", start).replace("END", end)
     if drop:
         text = re.sub(drop, "", text, flags=re.MULTILINE)
     (tmp_path / "case.sp").write_text(text)
