@@ -9,15 +9,12 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 from capacitors import box  # noqa: E402
 from layers import MET3, VIA2  # noqa: E402
-from transistors import BAR_OFFSET, LANE, channel_tracks, close_rail, dummy, finish, gate_bar, mosfet, read_schematic, stub, write_gds  # noqa: E402
+from transistors import (BAR_OFFSET, FIRST_TRACK, LANE, SHIELD_STRAP, STUB_WIDTH, TRACK_WIDTH, VIA, VIA_END,  # noqa: E402
+                         channel_tracks, close_rail, dummy, finish, gate_bar, mosfet, read_schematic, stub,
+                         write_gds)
 
 
-STUB_WIDTH = 0.26
-TRACK_WIDTH = 0.3
 TRACK_SPACE = 0.4
-FIRST_TRACK = -1.0
-VIA = 0.15
-VIA_END = 0.085
 ROW = 1.7
 
 SCHEMATIC = pathlib.Path(__file__).resolve().parent.parent / "cells" / "sieve_bias.spice"
@@ -28,7 +25,6 @@ PORTS = "VDDA VSSA IBIAS VBN VCN VBP VCP VBCM".split()
 # between grounded shields, which part them and add to the little capacitance of their own.
 TRACKS = ("IBIAS PREF CPSRC CNSRC CNDRN BNSRC NREF BCSRC CREF VBP shield VCP shield VCN shield "
           "VBN shield VBCM VSSA VDDA").split()
-SHIELD_STRAP = -1.0
 
 # VBCM takes the refresh capacitors' charge at every phi2 and VCN and VCP the cascodes' kicks,
 # so their tracks are widened under a grounded met3 cover to hold the kicks down

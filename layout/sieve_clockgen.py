@@ -10,18 +10,13 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import capacitors  # noqa: E402
 from capacitors import box  # noqa: E402
 from layers import MET1, MET2, MET2_LABEL, MET3, MET4, VIA1, VIA2  # noqa: E402
-from transistors import LANE, gate_lane, gate_sides, mcon, mosfet, read_schematic, stub, switch_bulk, write_gds  # noqa: E402
+from transistors import (FIRST_TRACK, LANE, STUB_WIDTH, TRACK_PITCH, TRACK_WIDTH, VIA, VIA_END,  # noqa: E402
+                         gate_lane, gate_sides, mcon, mosfet, read_schematic, stub, switch_bulk, write_gds)
 
 SCHEMATIC = pathlib.Path(__file__).resolve().parent.parent / "cells" / "sieve_clockgen.spice"
 
 PART_GAP = 2.0
 ROW_GAP = 2.0
-STUB_WIDTH = 0.26
-TRACK_WIDTH = 0.3
-TRACK_PITCH = 0.7
-FIRST_TRACK = -1.0
-VIA = 0.15
-VIA_END = 0.085
 RISER_WIDTH = 0.4
 RISER_PITCH = 0.9
 FIRST_RISER = -3.0

@@ -8,18 +8,12 @@ import gdstk
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 from layers import MET1, MET2, MET2_LABEL, NWELL, VIA1  # noqa: E402
-from transistors import (BAR_OFFSET, LANE, dummy, gate_bar, implants, mosfet, rect, snap,  # noqa: E402
-                         stub, tap_row, write_gds)
+from transistors import (BAR_OFFSET, FIRST_TRACK, LANE, SHIELD_STRAP, TRACK_PITCH, TRACK_WIDTH, VIA,  # noqa: E402
+                         VIA_END, dummy, gate_bar, implants, mosfet, rect, snap, stub, tap_row, write_gds)
 
 ROW = 1.7
 RAIL = ROW + 2.0
 SUPPLIES = ("VDDA", "VSSA")
-TRACK_WIDTH = 0.3
-TRACK_PITCH = 0.7
-FIRST_TRACK = -1.0
-VIA = 0.15
-VIA_END = 0.085
-SHIELD_STRAP = -1.0
 
 PORTS = ("VDDA", "VSSA", "INP", "INN", "STROBE", "D", "DB")
 

@@ -9,15 +9,11 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import capacitors  # noqa: E402
 import transistors  # noqa: E402
+from transistors import (FIRST_TRACK, SHIELD_STRAP, STUB_WIDTH, TRACK_PITCH, TRACK_WIDTH, VIA,  # noqa: E402
+                         VIA_END)
 
 
 PART_GAP = 2.0
-STUB_WIDTH = 0.26
-TRACK_WIDTH = 0.3
-TRACK_PITCH = 0.7
-FIRST_TRACK = -1.0
-VIA = 0.15
-VIA_END = 0.085
 
 PORTS = ("VDDA VSSA INP INN VCM VREFP VREFN VBN VCN VBP VCP VBCM P1 P1B P1D P1DB P2 P2B P2D P2DB "
          "CP CPB DP2 DP2B DBP2 DBP2B OUTP OUTN SP SN GP GN CMS CMG").split()
@@ -31,7 +27,6 @@ TRACKS = ("SN GN xchopper/TX xdac/TX shield SP GP xchopper/TY xdac/TY shield "
           "xchopper/BY xdac/BY shield xchopper/AX xchopper/AY INP INN "
           "VCM VREFP VREFN VBN VCN VBP VCP VBCM VSSA VDDA "
           "P1 P1B P1D P1DB P2 P2B P2D P2DB CP CPB DP2 DP2B DBP2 DBP2B").split()
-SHIELD_STRAP = -1.0
 
 
 def place(core, parts):

@@ -13,6 +13,16 @@ STRAP = 0.3
 STRAP_PITCH = 0.6
 BAR_OFFSET = 0.475
 
+# the channel below each block: met2 tracks on one pitch, met1 stubs down to them, via1 cuts
+# with their met1 end cover, and the shield strap's x; the four blocks draw their channels alike
+STUB_WIDTH = 0.26
+TRACK_WIDTH = 0.3
+TRACK_PITCH = 0.7
+FIRST_TRACK = -1.0
+VIA = 0.15
+VIA_END = 0.085
+SHIELD_STRAP = -1.0
+
 # kind, total w, l and fingers, with one entry for parallel units such as XM4A to XM4G
 DEVICES = {
     "xchopper/xnpx": ("nfet_01v8_lvt", 4, 0.15, 1),
