@@ -9,7 +9,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 from capacitors import box  # noqa: E402
 from layers import MET3, VIA2  # noqa: E402
-from transistors import (BAR_OFFSET, FIRST_TRACK, LANE, SHIELD_STRAP, STUB_WIDTH, TRACK_WIDTH, VIA, VIA_END,  # noqa: E402
+from transistors import (BAR_OFFSET, FIRST_TRACK, LANE, SHIELD_STRAP, STUB_WIDTH, TRACK_WIDTH,  # noqa: E402
                          channel_tracks, close_rail, dummy, finish, gate_bar, mosfet, read_schematic, stub,
                          write_gds)
 
@@ -134,7 +134,7 @@ def channel(cell, pins):
         level.append((net, edge - TRACK_SPACE - width / 2))
         edge -= TRACK_SPACE + width
     right = max(xs) + 0.3
-    channel_tracks(cell, level, pins, PORTS, TRACK_WIDTH, STUB_WIDTH, VIA, VIA_END, SHIELD_STRAP, WIDE)
+    channel_tracks(cell, level, pins, PORTS, WIDE)
 
     # met3 cover over the channel, tied down to the last shield, which runs its whole length
     top = FIRST_TRACK + TRACK_WIDTH / 2

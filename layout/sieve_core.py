@@ -9,8 +9,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import capacitors  # noqa: E402
 import transistors  # noqa: E402
-from transistors import (FIRST_TRACK, SHIELD_STRAP, STUB_WIDTH, TRACK_PITCH, TRACK_WIDTH, VIA,  # noqa: E402
-                         VIA_END)
+from transistors import FIRST_TRACK, TRACK_PITCH  # noqa: E402
 
 
 PART_GAP = 2.0
@@ -52,7 +51,7 @@ def channel(core, pins):
         raise ValueError(f"no track for {sorted(unknown)}")
     used = [net for net in TRACKS if net in nets or net == "shield"]
     level = [(net, FIRST_TRACK - TRACK_PITCH * index) for index, net in enumerate(used)]
-    track = transistors.channel_tracks(core, level, pins, PORTS, TRACK_WIDTH, STUB_WIDTH, VIA, VIA_END, SHIELD_STRAP)
+    track = transistors.channel_tracks(core, level, pins, PORTS)
 
     missing = [port for port in PORTS if port not in track]
     if missing:

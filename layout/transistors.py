@@ -559,13 +559,13 @@ def write_gds(build, argv=None):
     return 0
 
 
-def channel_tracks(cell, level, pins, ports, track_width, stub_width, via, via_end, shield_strap, widths=None):
+def channel_tracks(cell, level, pins, ports, widths=None):
     """The met2 tracks of a channel at their levels, with each pin's met1 stub carried down to its track.
 
     level lists (net, y) from the devices down, "shield" for a grounded shield; widths gives the
-    nets whose tracks are wider than track_width. A track with no pin runs from the shield strap at the left
+    nets whose tracks are wider than TRACK_WIDTH. A track with no pin runs from the shield strap at the left
     end to the last pin. The shields are VSSA, tied to the VSSA track by one met1 strap at
-    shield_strap. Returns each net's track level.
+    SHIELD_STRAP. Returns each net's track level.
     """
     def box(layer, x0, y0, x1, y1):
         cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
@@ -573,22 +573,22 @@ def channel_tracks(cell, level, pins, ports, track_width, stub_width, via, via_e
     widths = widths or {}
     right = max(x for _, x in pins) + 0.3
     for net, y in level:
-        half = widths.get(net, track_width) / 2
-        ends = [x for name, x in pins if name == net] or [shield_strap, right]
+        half = widths.get(net, TRACK_WIDTH) / 2
+        ends = [x for name, x in pins if name == net] or [SHIELD_STRAP, right]
         box(MET2, min(ends) - 0.3, y - half, max(ends) + 0.3, y + half)
         if net in ports:
             cell.add(gdstk.Label(net, (min(ends) - 0.15, y), layer=MET2_LABEL[0], texttype=MET2_LABEL[1]))
     track = dict((net, y) for net, y in level if net != "shield")
     for net, x in pins:
         y = track[net]
-        box(MET1, x - stub_width / 2, y - via / 2 - via_end, x + stub_width / 2, 0.0)
-        box(VIA1, x - via / 2, y - via / 2, x + via / 2, y + via / 2)
+        box(MET1, x - STUB_WIDTH / 2, y - VIA / 2 - VIA_END, x + STUB_WIDTH / 2, 0.0)
+        box(VIA1, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
 
     ties = [y for net, y in level if net in ("shield", "VSSA")]
-    box(MET1, shield_strap - stub_width / 2, min(ties) - via / 2 - via_end,
-        shield_strap + stub_width / 2, max(ties) + via / 2 + via_end)
+    box(MET1, SHIELD_STRAP - STUB_WIDTH / 2, min(ties) - VIA / 2 - VIA_END,
+        SHIELD_STRAP + STUB_WIDTH / 2, max(ties) + VIA / 2 + VIA_END)
     for y in ties:
-        box(VIA1, shield_strap - via / 2, y - via / 2, shield_strap + via / 2, y + via / 2)
+        box(VIA1, SHIELD_STRAP - VIA / 2, y - VIA / 2, SHIELD_STRAP + VIA / 2, y + VIA / 2)
     first = min(x for name, x in pins if name == "VSSA")
-    box(MET2, shield_strap - 0.3, track["VSSA"] - track_width / 2, first, track["VSSA"] + track_width / 2)
+    box(MET2, SHIELD_STRAP - 0.3, track["VSSA"] - TRACK_WIDTH / 2, first, track["VSSA"] + TRACK_WIDTH / 2)
     return track
