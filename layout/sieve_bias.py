@@ -10,8 +10,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from capacitors import box  # noqa: E402
 from layers import MET3, VIA2  # noqa: E402
 from transistors import (BAR_OFFSET, FIRST_TRACK, LANE, SHIELD_STRAP, STUB_WIDTH, TRACK_WIDTH,  # noqa: E402
-                         channel_tracks, close_rail, dummy, finish, gate_bar, mosfet, read_schematic, stub,
-                         write_gds)
+                         channel_nets, channel_tracks, close_rail, dummy, finish, gate_bar, mosfet, read_schematic,
+                         stub, write_gds)
 
 
 TRACK_SPACE = 0.4
@@ -115,13 +115,7 @@ def devices():
 
 def channel(cell, pins):
     """One met2 track a net under the devices, each pin's met1 stub carried down to its track."""
-    nets = {net for net, _ in pins}
-    unknown = nets - set(TRACKS)
-    if unknown:
-        raise ValueError(f"no track for {sorted(unknown)}")
-    missing = [port for port in PORTS if port not in nets]
-    if missing:
-        raise ValueError(f"ports with no pin: {missing}")
+    nets = channel_nets(pins, TRACKS, PORTS)
     xs = [x for _, x in pins]
     for a, b in zip(sorted(xs), sorted(xs)[1:]):
         if b - a < STUB_WIDTH + 0.14:

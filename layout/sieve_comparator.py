@@ -9,7 +9,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 from layers import MET1, MET2, MET2_LABEL, NWELL, VIA1  # noqa: E402
 from transistors import (BAR_OFFSET, FIRST_TRACK, LANE, SHIELD_STRAP, TRACK_PITCH, TRACK_WIDTH, VIA,  # noqa: E402
-                         VIA_END, dummy, gate_bar, implants, mosfet, rect, snap, stub, tap_row, write_gds)
+                         VIA_END, channel_nets, dummy, gate_bar, implants, mosfet, rect, snap, stub, tap_row,
+                         write_gds)
 
 ROW = 1.7
 RAIL = ROW + 2.0
@@ -119,10 +120,7 @@ def group(cell, x, devices, bulk, close=True):
 
 def channel(cell, pins, centre):
     """One met2 track a net below the row, each pin's stub carried down to it with a via."""
-    nets = {net for net, _ in pins}
-    unknown = nets - set(TRACKS)
-    if unknown:
-        raise ValueError(f"no track for {sorted(unknown)}")
+    channel_nets(pins, TRACKS, PORTS)
     level = [(net, FIRST_TRACK - TRACK_PITCH * index) for index, net in enumerate(TRACKS)]
     track = {net: y for net, y in level if net != "shield"}
     straps = (SHIELD_STRAP, 2 * centre - SHIELD_STRAP)
@@ -149,10 +147,6 @@ def channel(cell, pins, centre):
         rect(cell, MET1, x - 0.13, min(ties) - VIA / 2 - VIA_END, x + 0.13, max(ties) + VIA / 2 + VIA_END)
         for y in ties:
             rect(cell, VIA1, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
-
-    missing = [port for port in PORTS if port not in nets]
-    if missing:
-        raise ValueError(f"ports with no pin: {missing}")
 
 
 def sieve_comparator():

@@ -45,17 +45,10 @@ def channel(core, pins):
 
     Shield tracks are VSSA, tied to the VSSA track by one met1 strap at the channel's left end.
     """
-    nets = {net for net, _ in pins}
-    unknown = nets - set(TRACKS)
-    if unknown:
-        raise ValueError(f"no track for {sorted(unknown)}")
+    nets = transistors.channel_nets(pins, TRACKS, PORTS)
     used = [net for net in TRACKS if net in nets or net == "shield"]
     level = [(net, FIRST_TRACK - TRACK_PITCH * index) for index, net in enumerate(used)]
-    track = transistors.channel_tracks(core, level, pins, PORTS)
-
-    missing = [port for port in PORTS if port not in track]
-    if missing:
-        raise ValueError(f"ports with no pin: {missing}")
+    transistors.channel_tracks(core, level, pins, PORTS)
 
 
 def sieve_core():

@@ -548,6 +548,18 @@ def read_schematic(path):
     return devices
 
 
+def channel_nets(pins, tracks, ports):
+    """The nets of a channel's pins; each must have a track, and each port a pin."""
+    nets = {net for net, _ in pins}
+    unknown = nets - set(tracks)
+    if unknown:
+        raise ValueError(f"no track for {sorted(unknown)}")
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise ValueError(f"ports with no pin: {missing}")
+    return nets
+
+
 def write_gds(build, argv=None):
     """The command line of a block's script: build the block's library and write it to the GDS path given."""
     parser = argparse.ArgumentParser()

@@ -6,7 +6,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
 
-from transistors import read_schematic  # noqa: E402
+from transistors import channel_nets, read_schematic  # noqa: E402
 
 
 def test_bias_devices_read_with_their_nets_and_sizes():
@@ -35,3 +35,12 @@ def test_a_device_without_its_width_fails(tmp_path):
 def test_a_missing_schematic_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         read_schematic(tmp_path / "nothing.spice")
+
+
+def test_channel_nets_need_a_track_for_each_pin_and_a_pin_for_each_port():
+    pins = [("A", 0.0), ("B", 1.0), ("A", 2.0)]
+    assert channel_nets(pins, ("A", "shield", "B"), ("A",)) == {"A", "B"}
+    with pytest.raises(ValueError, match=r"no track for \['B'\]"):
+        channel_nets(pins, ("A", "shield"), ("A",))
+    with pytest.raises(ValueError, match=r"ports with no pin: \['C'\]"):
+        channel_nets(pins, ("A", "B", "C"), ("A", "C"))
