@@ -329,7 +329,7 @@ which are left to the signal chain's anti-alias filter.
 The figures below are from the bench ``tone_generator`` (the generator alone over one period,
 loaded by 100 kOhm and 10 pF a side and by the schematic of the analyzer's sampling network
 switching on the same clock, with the sequencer in Icarus) in the clean-clone CI run on commit
-231df4c. The generator is a schematic, and the clock generator and the bias network that
+43ff685. The generator is a schematic, and the clock generator and the bias network that
 feed it are extracted. The amplitude and harmonics come from the 144 samples at the falling edges of phi1.
 The settling margin is the time from the last excursion beyond 0.1% of A (0.4 mV) of the value
 at the end of phi1, after the step and the sampling kick, to the end of phi1, over the worst
@@ -423,7 +423,7 @@ Results
 -------
 
 Every figure below comes from the whole ``signoff run signoff/iron_sieve.toml`` of a clean-clone
-CI run on 2026-12-25 (commit 231df4c, the long decks under ``option bypass=1``), unless its row
+CI run on 2026-12-25 (commit 43ff685, the long decks under ``option bypass=1``), unless its row
 says otherwise. The integrator core (chopper, DAC, OTA and the feedback capacitors), the
 comparator, the clock generator and the bias network are simulated from their extracted
 layouts, and the tone generator from its schematic, with the sequencer in Icarus through

@@ -29,7 +29,7 @@ Every device is a 1.8 V device of SKY130, at a supply of 1.62 V to 1.98 V and -4
 
 ## Results
 
-The figures below come from the whole `signoff run` of every configuration in `signoff/` inside a clean-clone `.ci/run` on this machine, on 2026-12-25, on commit 231df4c, with the long decks under `option bypass=1`. The integrator core (`sieve_core`: chopper, DAC, OTA and the feedback capacitors), the comparator, the clock generator and the bias network are simulated from their extracted layouts in every row, and the tone generator from its schematic, with the sequencer in Icarus through d_cosim where it acts. The wire loads between the blocks of a modulator stay estimates until the blocks are placed together. Rows marked model come from the Python model, whose parameters are taken at each corner from block benches of the same netlists in the same run. The residue-corrected figures of every long deck at every corner were compared with the clean-clone run on ee30318, where the comparator, the clock generator and the bias network were schematics: none moved by more than 0.05% or 0.2 count, and raw I21 moved by 4 counts in seven places where a boundary state fell the other way (Design notes, The long decks on the drawn blocks). The datasheet (iron-sieve sine-wave analyzer, in `doc/`) holds the same results with the model's parameters and the main curves.
+The figures below come from the whole `signoff run` of every configuration in `signoff/` inside a clean-clone `.ci/run` on this machine, on 2026-12-25, on commit 43ff685, with the long decks under `option bypass=1`. The integrator core (`sieve_core`: chopper, DAC, OTA and the feedback capacitors), the comparator, the clock generator and the bias network are simulated from their extracted layouts in every row, and the tone generator from its schematic, with the sequencer in Icarus through d_cosim where it acts. The wire loads between the blocks of a modulator stay estimates until the blocks are placed together. Rows marked model come from the Python model, whose parameters are taken at each corner from block benches of the same netlists in the same run. The residue-corrected figures of every long deck at every corner were compared with the clean-clone run on ee30318, where the comparator, the clock generator and the bias network were schematics: none moved by more than 0.05% or 0.2 count, and raw I21 moved by 4 counts in seven places where a boundary state fell the other way (Design notes, The long decks on the drawn blocks). The datasheet (iron-sieve sine-wave analyzer, in `doc/`) holds the same results with the model's parameters and the main curves.
 
 ### Single configuration
 
@@ -169,42 +169,42 @@ The project needs ngspice 45 with XSPICE and its Icarus co-simulation (`ivlng`),
 
 ## Run times
 
-Each bench's own CPU time in the clean-clone CI run of commit 231df4c on 2026-12-25, with the integrator core, the comparator, the clock generator and the bias network extracted, read from the run folders by `make bench_times`: a deck's ngspice `rusage time` (its analyses) and a command bench's printed CPU time of itself and every simulator it waited for. The long decks and the generator's deck run with `option bypass=1` and KLU; the generator's deck keeps a 5 ns step limit, so the 0.4 mV band of its settling row is resolved. The checks that `signoff` makes itself (extraction, LVS and DRC of the four drawn blocks) and the planted faults are not in the table.
+Each bench's own CPU time in the clean-clone CI run of commit 43ff685 on 2026-12-25, with the integrator core, the comparator, the clock generator and the bias network extracted, read from the run folders by `make bench_times`: a deck's ngspice `rusage time` (its analyses) and a command bench's printed CPU time of itself and every simulator it waited for. The long decks and the generator's deck run with `option bypass=1` and KLU; the generator's deck keeps a 5 ns step limit, so the 0.4 mV band of its settling row is resolved. The checks that `signoff` makes itself (extraction, LVS and DRC of the four drawn blocks) and the planted faults are not in the table.
 
 | Bench | Runs (CPU seconds) | CPU-minutes |
 |---|---|---|
-| tone (block benches, then 594 clocks) | tt 564, ss_hot 534, ss_cold 591, ff_cold 568 | 37.6 |
-| zero (594 clocks) | tt 502, ss_hot 466, ss_cold 547, ff_cold 512 | 33.8 |
-| dual_tone (parallel, two modulators) | ss_hot 519, ss_cold 604, ff_cold 566 | 28.2 |
-| tone_generator (170 clocks of the generator alone, its idle run, then the block benches and the model's loopback reading) | tt 363, ss_hot 347, ss_cold 381, ff_cold 379 | 24.5 |
-| loopback (594 clocks, the analyzer and the generator) | tt 1203 | 20.0 |
-| agree_225 (block benches, then 594 clocks) | tt 573, ff_cold 595 | 19.5 |
-| dual_crosscheck (594 clocks, two modulators) | tt 1151 | 19.2 |
-| sequencer_flow (two threads) | tt 777 | 13.0 |
-| offset_mc (20 seeds) | 29 to 35 a seed | 10.1 |
-| dual_gain (20 seeds) | 26 to 36 a seed | 10.0 |
-| dual_zero (parallel, two modulators) | ff_cold 597 | 9.9 |
-| settle_dual | tt 107, ss_hot 104, ss_cold 116, ff_cold 119 | 7.4 |
-| hd3 (block benches, swing bench, model and overload study) | tt 98, ss_hot 95, ss_cold 102, ff_cold 106 | 6.7 |
-| dac_step | tt 77, ss_hot 76, ss_cold 81, ff_cold 83 | 5.3 |
-| clockgen_dual | tt 53, ss_hot 50, ss_cold 47, ff_cold 56 | 3.4 |
-| ota_loop_dual | tt 42, ss_hot 41, ss_cold 62, ff_cold 51 | 3.3 |
-| comparator | tt 34, ss_hot 33, ss_cold 34, ff_cold 36 | 2.3 |
-| dual_power | tt 132 | 2.2 |
-| startup | tt 23, ss_hot 22, ss_cold 25, ff_cold 29 | 1.7 |
-| clockgen | tt 18, ss_hot 22, ss_cold 20, ff_cold 22 | 1.4 |
-| settle | ss_hot 73 | 1.2 |
-| ota_loop | tt 10, ss_hot 15, ss_cold 27, ff_cold 13 | 1.1 |
+| tone (block benches, then 594 clocks) | tt 535, ss_hot 503, ss_cold 572, ff_cold 541 | 35.9 |
+| zero (594 clocks) | tt 479, ss_hot 448, ss_cold 516, ff_cold 483 | 32.1 |
+| dual_tone (parallel, two modulators) | ss_hot 493, ss_cold 574, ff_cold 516 | 26.4 |
+| tone_generator (170 clocks of the generator alone, its idle run, then the block benches and the model's loopback reading) | tt 322, ss_hot 332, ss_cold 336, ff_cold 358 | 22.5 |
+| agree_225 (block benches, then 594 clocks) | tt 555, ff_cold 569 | 18.7 |
+| loopback (594 clocks, the analyzer and the generator) | tt 1120 | 18.7 |
+| dual_crosscheck (594 clocks, two modulators) | tt 991 | 16.5 |
+| sequencer_flow (two threads) | tt 758 | 12.6 |
+| dual_gain (20 seeds) | 28 to 32 a seed | 10.2 |
+| offset_mc (20 seeds) | 29 to 30 a seed | 9.8 |
+| dual_zero (parallel, two modulators) | ff_cold 520 | 8.7 |
+| settle_dual | tt 102, ss_hot 99, ss_cold 104, ff_cold 113 | 7.0 |
+| hd3 (block benches, swing bench, model and overload study) | tt 97, ss_hot 94, ss_cold 104, ff_cold 110 | 6.8 |
+| dac_step | tt 79, ss_hot 76, ss_cold 83, ff_cold 82 | 5.3 |
+| clockgen_dual | tt 50, ss_hot 47, ss_cold 47, ff_cold 51 | 3.3 |
+| ota_loop_dual | tt 38, ss_hot 30, ss_cold 51, ff_cold 47 | 2.8 |
+| comparator | tt 36, ss_hot 34, ss_cold 35, ff_cold 36 | 2.3 |
+| dual_power | tt 123 | 2.0 |
+| startup | tt 25, ss_hot 22, ss_cold 25, ff_cold 29 | 1.7 |
+| clockgen | tt 17, ss_hot 20, ss_cold 20, ff_cold 23 | 1.3 |
+| settle | ss_hot 74 | 1.2 |
+| ota_loop | tt 12, ss_hot 17, ss_cold 25, ff_cold 18 | 1.2 |
 | power | tt 48 | 0.8 |
-| sequencer (2,284 checks) | tt 45 | 0.8 |
-| tone_buffer_loop | about 1 a corner | 0.0 |
+| sequencer (2,284 checks) | tt 46 | 0.8 |
+| tone_buffer_loop | about 1 a corner | 0.1 |
 | sequencer_reset | tt 2 | 0.0 |
 | tone_taps (20 seeds, operating points) | under 1 a seed | 0.0 |
-| all benches in the table | | 263.3 |
+| all benches in the table | | 248.6 |
 
-That whole `.ci/run`, in a clean clone beside `../shared` with an empty HOME and timed with `time`, took 60 min 36 s of wall time and 286.4 CPU-minutes (user 283 min 24 s and system 2 min 59 s) on this session's machine, and exited 0 (status captured): 444 tests passed, SIGNOFF OPEN for `signoff/iron_sieve.toml` with the one open item of `signoff/pending` (71 of 72 spec items passed, goals 2 of 2, faults 6 of 6), and SIGNOFF PASS for `signoff/sieve_bias.toml`, `signoff/sieve_clockgen.toml`, `signoff/sieve_comparator.toml` and `signoff/sieve_core.toml`. Every value that this run's five configurations wrote (their `values.csv`) appears, at the rounding printed, in the tables above or in the datasheet, except three single seeds of `tone_harmonics_seeds` that the tables give as a range; the drawn blocks' GDS files and so the netlists are those of the run on 0ca2528 below. The commits after 231df4c change the layout scripts so that they draw the same geometry (the four flattened GDS files compared polygon by polygon, with their labels and cell names), a test's deck and these documents; they were not run through a whole CI run before this record.
+That whole `.ci/run`, in a clean clone beside `../shared` with an empty HOME and timed with `time`, took 58 min 17 s of wall time and 272.2 CPU-minutes (user 269 min 22 s and system 2 min 49 s) on this session's machine, and exited 0 (status captured): 445 tests passed, SIGNOFF OPEN for `signoff/iron_sieve.toml` with the one open item of `signoff/pending` (71 of 72 spec items passed, goals 2 of 2, faults 6 of 6), and SIGNOFF PASS for `signoff/sieve_bias.toml`, `signoff/sieve_clockgen.toml`, `signoff/sieve_comparator.toml` and `signoff/sieve_core.toml`. Every value that this run's five configurations wrote (their `values.csv`) appears, at the rounding printed, in the tables above, except three single seeds of `tone_harmonics_seeds` that the tables give as a range.
 
-The clean-clone CI run before it, on 0ca2528, took 69 min 59 s and 317.5 CPU-minutes (user 314 min 12 s and system 3 min 16 s; benches 291.0) and exited 0 with the same verdicts; the tables above were first written from its values. 231df4c differs from it in the documents, in the layout scripts' shared helpers, which draw the same geometry, in the line numbers of one fault's patch and in the label of one row's source. The drawing's work was run by three more clean-clone CI runs on states of it whose commits are not in the project's history (eb46e64, fb61391 and 9d1655b); their trees are not kept, and 0ca2528 differs from the last of them in the bias network's layout script, which now takes its devices from its schematic and draws the same geometry, and in that fault's patch (Design notes, Planted faults on the drawn blocks). The run on eb46e64 took 65 min 27 s and 322.6 CPU-minutes and exited 1, since two of the six planted faults were not caught: their patches changed schematics whose blocks the rows simulate from their layouts. The run on fb61391, with those patches mended, took 54 min 9 s and 255.0 CPU-minutes (benches 232.9) and exited 0 with the verdicts above; the run on 9d1655b, with two layout helpers that draw the same geometry, took 68 min 46 s and 308.8 CPU-minutes (benches 282.3) and exited 0 with the same verdicts. Those three runs read the same value of every row at every corner, as compared between them then. The benches of the run on 0ca2528 took 1.25 times those of the run on fb61391, and this run's 1.13 times, for the same netlists, so the host's speed moves by that much between runs, and bench times compare only as ratios of runs made side by side.
+Two clean-clone CI runs came before it on the drawn blocks as they stand. The run on 231df4c took 60 min 36 s and 286.4 CPU-minutes (user 283 min 24 s and system 2 min 59 s; benches 263.3), and the run on 0ca2528 69 min 59 s and 317.5 CPU-minutes (user 314 min 12 s and system 3 min 16 s; benches 291.0); both exited 0 with the same verdicts (444 tests then), and their values appear in the tables above in the same way. 43ff685 differs from 231df4c in the layout scripts' shared channel sizes and pin checks, which draw the same geometry (the four flattened GDS files compared polygon by polygon, with their labels and cell names), in one test's deck and one new test, and in these documents; 231df4c differs from 0ca2528 in the documents, in the layout scripts' shared helpers, which draw the same geometry, in the line numbers of one fault's patch and in the label of one row's source. The drawing's work was run by three more clean-clone CI runs on states of it whose commits are not in the project's history (eb46e64, fb61391 and 9d1655b); their trees are not kept, and 0ca2528 differs from the last of them in the bias network's layout script, which now takes its devices from its schematic and draws the same geometry, and in that fault's patch (Design notes, Planted faults on the drawn blocks). The run on eb46e64 took 65 min 27 s and 322.6 CPU-minutes and exited 1, since two of the six planted faults were not caught: their patches changed schematics whose blocks the rows simulate from their layouts. The run on fb61391, with those patches mended, took 54 min 9 s and 255.0 CPU-minutes (benches 232.9) and exited 0 with the verdicts above; the run on 9d1655b, with two layout helpers that draw the same geometry, took 68 min 46 s and 308.8 CPU-minutes (benches 282.3) and exited 0 with the same verdicts. Those three runs read the same value of every row at every corner, as compared between them then. The benches of the runs on 0ca2528, 231df4c and 43ff685 took 1.25, 1.13 and 1.07 times those of the run on fb61391 for the same netlists, so the host's speed moves by that much between runs, and bench times compare only as ratios of runs made side by side.
 
 The cost of the drawing was measured by such a pair: `signoff sim signoff/iron_sieve.toml tone --corner tt`, run at the same time on ee30318 (the core extracted, the comparator, the clock generator and the bias network from their schematics with their estimated wire loads) and on fb61391 (all four extracted), took 492 s and 574 s of ngspice analysis, 1.17 times, with the same residue-corrected reading as in the CI runs (-0.0087% and -0.0045%). The first runs of the long decks at tt with the blocks drawn, in `make numerics CORNERS=tt` beside a CI run, are in Design notes, Transient settings with the blocks drawn.
 
@@ -212,11 +212,11 @@ The cost of the drawing was measured by such a pair: `signoff sim signoff/iron_s
 
 | Item | CPU-minutes |
 |---|---|
-| This run, clean-clone CI (231df4c) | 286.4 |
-| of which the seven long decks (tone, zero, agree_225, dual_tone, dual_crosscheck, dual_zero and the loopback), with bypass | 168.2 |
-| the generator's deck at four corners | 24.5 |
-| the three blocks drawn, at 1.17 times on the long decks | about 24 |
+| This run, clean-clone CI (43ff685) | 272.2 |
+| of which the seven long decks (tone, zero, agree_225, dual_tone, dual_crosscheck, dual_zero and the loopback), with bypass | 157.0 |
+| the generator's deck at four corners | 22.5 |
+| the three blocks drawn, at 1.17 times on the long decks | about 23 |
 | the same netlists in the run on fb61391, at the host's speed then | 255.0 |
 | the ceiling | about 200 |
 
-The aim of CI is missed. The run took 286.4 CPU-minutes against the ceiling of about 200, and 61 minutes of wall time against about 30; the five clean-clone runs of the drawn blocks took 255.0 to 322.6 CPU-minutes and 54 to 70 minutes. On a machine of two cores it would take about 128 to 161 minutes at the speeds of these runs, past the 120 that CI is given, so such a machine would refuse it. Drawing the three blocks added about a sixth to the long decks, as the budget before them projected (13 to 26 CPU-minutes at that run's speed). Bypass and KLU are already taken in every long deck and in the generator's deck, and no transient setting measured here brings the long decks under the ceiling (Design notes, Run time of the long benches, and Transient settings with the blocks drawn). The levers left are fewer settling clocks before the period that each long deck reads, and one set of block benches serving both `hd3` and the generator's model reading (less than the 6.7 CPU-minutes of `hd3` in this run); none was tried, since each changes what a row reads.
+The aim of CI is missed. The run took 272.2 CPU-minutes against the ceiling of about 200, and 58 minutes of wall time against about 30; the six clean-clone runs of the drawn blocks took 255.0 to 322.6 CPU-minutes and 54 to 70 minutes. On a machine of two cores it would take about 128 to 161 minutes at the speeds of these runs, past the 120 that CI is given, so such a machine would refuse it. Drawing the three blocks added about a sixth to the long decks, as the budget before them projected (13 to 26 CPU-minutes at that run's speed). Bypass and KLU are already taken in every long deck and in the generator's deck, and no transient setting measured here brings the long decks under the ceiling (Design notes, Run time of the long benches, and Transient settings with the blocks drawn). The levers left are fewer settling clocks before the period that each long deck reads, and one set of block benches serving both `hd3` and the generator's model reading (less than the 6.8 CPU-minutes of `hd3` in this run); none was tried, since each changes what a row reads.
