@@ -62,11 +62,12 @@ With x = B + sum A_k sin(k w t + phi_k), g = Cs/Cdac = 1.5 and c = g M N (2/pi) 
      - c A4 cos phi4
      - -c A4 sin phi4
 
-The amplitude is A_k = (pi/2) Vref sqrt(I1k^2 + I2k^2) / (g M N) and the phase is
-atan2(-I2k, I1k). The third harmonic leaks into the k = 1 signatures through the third harmonic
-of the square wave, so the fundamental is taken from I11 - (M1/M3) I13/3 and
-I21 + (M1/M3) I23/3, with k = 3 measured over M3 periods. ``model/signatures.py`` holds this
-arithmetic.
+The amplitude is A_k = (pi/2) Vref sqrt(I1k^2 + I2k^2) / (g M N), and the phase of harmonic k
+at the window's first sample is atan2(-I2k, I1k) + k pi/N, because each sampled half wave is
+centred half a sample before the continuous one. The third harmonic leaks into the k = 1
+signatures through the third harmonic of the square wave, so the fundamental is taken from
+I11 - (M1/M3) I13/3 and I21 + (M1/M3) I23/3, with k = 3 measured over M3 periods.
+``model/signatures.py`` holds this arithmetic.
 
 Each signature carries at most 4 counts of quantization error (two half windows of at most 2).
 With the 0.5 Vref tone and M = 2 a signature reaches about 138 counts, so the worst amplitude
