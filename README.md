@@ -204,6 +204,8 @@ Each bench's own CPU time in the clean-clone CI run of commit 43ff685 on 2026-12
 
 That whole `.ci/run`, in a clean clone beside `../shared` with an empty HOME and timed with `time`, took 58 min 17 s of wall time and 272.2 CPU-minutes (user 269 min 22 s and system 2 min 49 s) on this session's machine, and exited 0 (status captured): 445 tests passed, SIGNOFF OPEN for `signoff/iron_sieve.toml` with the one open item of `signoff/pending` (71 of 72 spec items passed, goals 2 of 2, faults 6 of 6), and SIGNOFF PASS for `signoff/sieve_bias.toml`, `signoff/sieve_clockgen.toml`, `signoff/sieve_comparator.toml` and `signoff/sieve_core.toml`. Every value that this run's five configurations wrote (their `values.csv`) appears, at the rounding printed, in the tables above, except three single seeds of `tone_harmonics_seeds` that the tables give as a range.
 
+The last clean-clone CI run, on 6ac2c9f on 2026-12-26 (beside `../shared`, empty HOME, timed with `time`), took 69 min 22 s of wall time and 350.4 CPU-minutes (user 347 min 58 s and system 2 min 27 s; benches 329.9 by `make bench_times`) and exited 0 (status captured) with the verdicts above and 445 tests passed. 6ac2c9f differs from 43ff685 in two documents alone (the phase formula of the datasheet and of the design review), and each value of its five `values.csv` files was found in the tables above at a rounding of it, by a search of this file rather than row by row, except the single seeds of `tone_harmonics_seeds` that the tables give as a range. Its benches took 1.33 times those of the run on 43ff685 for the same netlists and decks; the two runs were not made side by side, so the ratio is read as the host's speed in that session. The table above stays on the run of 43ff685.
+
 Two clean-clone CI runs came before it on the drawn blocks as they stand. The run on 231df4c took 60 min 36 s and 286.4 CPU-minutes (user 283 min 24 s and system 2 min 59 s; benches 263.3), and the run on 0ca2528 69 min 59 s and 317.5 CPU-minutes (user 314 min 12 s and system 3 min 16 s; benches 291.0); both exited 0 with the same verdicts (444 tests then), and their values appear in the tables above in the same way. 43ff685 differs from 231df4c in the layout scripts' shared channel sizes and pin checks, which draw the same geometry (the four flattened GDS files compared polygon by polygon, with their labels and cell names), in one test's deck and one new test, and in these documents; 231df4c differs from 0ca2528 in the documents, in the layout scripts' shared helpers, which draw the same geometry, in the line numbers of one fault's patch and in the label of one row's source. The drawing's work was run by three more clean-clone CI runs on states of it whose commits are not in the project's history (eb46e64, fb61391 and 9d1655b); their trees are not kept, and 0ca2528 differs from the last of them in the bias network's layout script, which now takes its devices from its schematic and draws the same geometry, and in that fault's patch (Design notes, Planted faults on the drawn blocks). The run on eb46e64 took 65 min 27 s and 322.6 CPU-minutes and exited 1, since two of the six planted faults were not caught: their patches changed schematics whose blocks the rows simulate from their layouts. The run on fb61391, with those patches mended, took 54 min 9 s and 255.0 CPU-minutes (benches 232.9) and exited 0 with the verdicts above; the run on 9d1655b, with two layout helpers that draw the same geometry, took 68 min 46 s and 308.8 CPU-minutes (benches 282.3) and exited 0 with the same verdicts. Those three runs read the same value of every row at every corner, as compared between them then. The benches of the runs on 0ca2528, 231df4c and 43ff685 took 1.25, 1.13 and 1.07 times those of the run on fb61391 for the same netlists, so the host's speed moves by that much between runs, and bench times compare only as ratios of runs made side by side.
 
 The cost of the drawing was measured by such a pair: `signoff sim signoff/iron_sieve.toml tone --corner tt`, run at the same time on ee30318 (the core extracted, the comparator, the clock generator and the bias network from their schematics with their estimated wire loads) and on fb61391 (all four extracted), took 492 s and 574 s of ngspice analysis, 1.17 times, with the same residue-corrected reading as in the CI runs (-0.0087% and -0.0045%). The first runs of the long decks at tt with the blocks drawn, in `make numerics CORNERS=tt` beside a CI run, are in Design notes, Transient settings with the blocks drawn.
@@ -217,6 +219,7 @@ The cost of the drawing was measured by such a pair: `signoff sim signoff/iron_s
 | the generator's deck at four corners | 22.5 |
 | the three blocks drawn, at 1.17 times on the long decks | about 23 |
 | the same netlists in the run on fb61391, at the host's speed then | 255.0 |
+| the same netlists in the last clean-clone CI (6ac2c9f), at the host's speed on 2026-12-26 | 350.4 |
 | the ceiling | about 200 |
 
-The aim of CI is missed. The run took 272.2 CPU-minutes against the ceiling of about 200, and 58 minutes of wall time against about 30; the six clean-clone runs of the drawn blocks took 255.0 to 322.6 CPU-minutes and 54 to 70 minutes. On a machine of two cores it would take about 128 to 161 minutes at the speeds of these runs, past the 120 that CI is given, so such a machine would refuse it. Drawing the three blocks added about a sixth to the long decks, as the budget before them projected (13 to 26 CPU-minutes at that run's speed). Bypass and KLU are already taken in every long deck and in the generator's deck, and no transient setting measured here brings the long decks under the ceiling (Design notes, Run time of the long benches, and Transient settings with the blocks drawn). The levers left are fewer settling clocks before the period that each long deck reads, and one set of block benches serving both `hd3` and the generator's model reading (less than the 6.8 CPU-minutes of `hd3` in this run); none was tried, since each changes what a row reads.
+The aim of CI is missed. The run took 272.2 CPU-minutes against the ceiling of about 200, and 58 minutes of wall time against about 30; the seven clean-clone runs of the drawn blocks took 255.0 to 350.4 CPU-minutes and 54 to 70 minutes (the last, on 6ac2c9f, 350.4 CPU-minutes and 69 minutes). On a machine of two cores it would take about 128 to 175 minutes at the speeds of these runs, past the 120 that CI is given, so such a machine would refuse it. Drawing the three blocks added about a sixth to the long decks, as the budget before them projected (13 to 26 CPU-minutes at that run's speed). Bypass and KLU are already taken in every long deck and in the generator's deck, and no transient setting measured here brings the long decks under the ceiling (Design notes, Run time of the long benches, and Transient settings with the blocks drawn). The levers left are fewer settling clocks before the period that each long deck reads, and one set of block benches serving both `hd3` and the generator's model reading (less than the 6.8 CPU-minutes of `hd3` in this run); none was tried, since each changes what a row reads.
