@@ -24,8 +24,8 @@ Findings on the plan
        read A1 6.7% low with A3 at -20 dBc, both at 90 degrees.
      - high
      - The arithmetic forms I11 - I13/3 and I21 + I23/3, and the phase of harmonic k at the
-       window's first sample is atan2(-I2k, I1k) + k pi/N, because each sampled half wave is
-       centred half a sample before the continuous one.
+       window's first sample is atan2(-I2k, I1k) + k pi/N (why: iron-sieve sine-wave
+       analyzer, Operation).
      - ``tests/test_signatures.py``: ideal-modulator bitstreams with phi1 and phi3 at +90, -90
        and 45 degrees, unequal, A1 within 0.1% and phase within 0.5 degree, and the wrong sign
        caught.
